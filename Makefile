@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all xschem clean
+.PHONY: all xschem cosim clean
 
-all: xschem
+all: xschem cosim
 
 # LEAF NETLISTS
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and cuts
@@ -16,5 +16,37 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# SEQUENCER FOR D_COSIM
+# vlnggen names its library after the first argument that ends in .v, which is
+# the kit's primitives file here. The kit's cell models are read only so that
+# Verilator can resolve the clock gate of the synthesis top.
+SEQ_RTL := rtl/medring_seq_cosim.sv rtl/medring_seq.sv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+cosim: build/cosim/medring_seq_cosim.so
+
+build/cosim/medring_seq_cosim.so: $(SEQ_RTL)
+	rm -rf build/cosim
+	@mkdir -p build/cosim $(HOME)
+	cd build/cosim && ngspice vlnggen -- --top-module medring_seq_cosim -DFUNCTIONAL -DUNIT_DELAY= \
+		$(addprefix ../../,$(SEQ_RTL)) -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+		> vlnggen.log 2>&1
+	@test -s build/cosim/primitives.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/primitives.so $@
+
 clean:
 	rm -rf build
+
+# TESTS AND SIGN-OFF
+.PHONY: test pytest signoff
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done

@@ -1,0 +1,112 @@
+"""Figures of a bench run, from the waveforms that its deck wrote into the run folder.
+
+Usage: post.py BENCH [RUN_FOLDER]   (the folder defaults to $SIGNOFF_DIR)
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from medring.eye import bit_errors, measure_eye  # noqa: E402
+from medring.stress import (Device, edge_onsets, junction_min, pad_margin,  # noqa: E402
+                            settled_mask, worst_stress)
+from medring.wake import first_data_edge, wake_time  # noqa: E402
+from medring.waveform import MeasurementError, read_record, read_table  # noqa: E402
+
+# OUTPUT-STAGE DEVICES
+# Nets as the burst deck names its columns.
+OUTPUT_STAGE = (
+    Device("M1", gate="gp", source="vddh", drain="yp"),
+    Device("M2", gate="pc", source="yp", drain="pad"),
+    Device("M3", gate="nc", source="xn", drain="pad"),
+    Device("M4", gate="gn", source="vl", drain="xn"),
+)
+
+
+def print_figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def prbs(folder):
+    meta = read_record(folder / "meta.txt", ["t_stop", "ui", "t_start", "n_ui"])
+    table = read_table(folder / "wave.dat", ["vj", "din"], t_stop=meta["t_stop"])
+    ui = meta["ui"]
+    eye = measure_eye(table["time"], table["vj"], meta["t_start"], int(meta["n_ui"]), ui)
+    errors, lag = bit_errors(eye, table["time"], table["din"], ui)
+    print_figure("swing_vpp", eye.swing)
+    print_figure("eye_width_ui", eye.width_ui)
+    print_figure("eye_height_v", eye.height)
+    print_figure("crossing_v", eye.crossing_level)
+    print_figure("prbs_bit_errors", errors)
+    print_figure("latency_ui", lag)
+
+
+def burst(folder):
+    meta = read_record(folder / "meta.txt", ["t_stop", "ui", "n_bits", "stress_from", "vdd"])
+    nodes = sorted({net for device in OUTPUT_STAGE for net in (device.gate, device.source, device.drain)})
+    columns = sorted(set(nodes) | {"en", "ready", "vl", "pad", "vj", "din", "vddh"})
+    table = read_table(folder / "wave.dat", columns, t_stop=meta["t_stop"])
+    time, ui = table["time"], meta["ui"]
+
+    failures = []
+    try:
+        wake = wake_time(table, meta["vdd"])
+        print_figure("wake_ns", wake.ns)
+        print_figure("ready_ns", (wake.ready_time - wake.en_time) * 1e9)
+        print_figure("vl_final_v", wake.vl_final)
+    except MeasurementError as error:
+        failures.append(f"wake: {error}")
+
+    data_time = first_data_edge(table, meta["vdd"])
+    n_bits = int(meta["n_bits"])
+    eye = measure_eye(time, table["vj"], data_time, n_bits, ui)
+    errors, lag = bit_errors(eye, time, table["din"], ui)
+    print_figure("bit_errors", errors)
+    print_figure("latency_ui", lag)
+    print_figure("burst_swing_vpp", eye.swing)
+    print_figure("burst_eye_width_ui", eye.width_ui)
+
+    window = (time >= data_time) & (time <= data_time + n_bits * ui)
+    low, high = (float(value) for value in np.percentile(table["pad"][window], [1, 99]))
+    onsets = edge_onsets(time, table["pad"], low, high)
+    begin = meta["stress_from"]
+    peak = worst_stress(table, OUTPUT_STAGE, time >= begin)
+    settled = worst_stress(table, OUTPUT_STAGE, settled_mask(time, onsets, begin))
+    print_figure("stress_peak_v", peak.value)
+    print(f"stress_peak_at = {peak.device} {peak.pair} {peak.time * 1e9:.3f} ns")
+    print_figure("stress_settled_v", settled.value)
+    print(f"stress_settled_at = {settled.device} {settled.pair} {settled.time * 1e9:.3f} ns")
+    print_figure("pad_margin_v", pad_margin(table, begin))
+    print_figure("junction_min_v", junction_min(table, begin))
+    print_figure("edges", len(onsets))
+
+    for failure in failures:
+        print(f"measurement failed, {failure}")
+
+
+BENCHES = {"prbs": prbs, "burst": burst}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        print(f"measurement failed, no run folder {folder}", file=sys.stderr)
+        return 1
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"measurement failed, {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
