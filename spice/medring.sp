@@ -17,7 +17,17 @@ xclock_gate CLK gate_enable VSS VSS DVDD DVDD gated_clock sky130_fd_sc_hd__and2_
 abridge_in [gated_clock RST_N EN] [clock_d reset_d enable_d] seq_input
 aseq [clock_d reset_d enable_d] [gate_d bias_d loop_d pre_d drive_d ready_d] seq_core
 abridge_out [gate_d bias_d loop_d pre_d drive_d ready_d]
-+ [gate_enable bias_q loop_q pre_q drive_q ready_q] seq_output
++ [gate_bridge bias_bridge loop_bridge pre_bridge drive_bridge ready_bridge] seq_output
+
+* Each bridge output reaches its net through 1 kohm, below the output resistance
+* of a dfrtp_1. Driven straight from dac_bridge, these nets stopped the transient
+* with "Timestep too small" at a bridge ramp in every clock phase tried.
+rgate_out gate_bridge gate_enable 1k
+rbias_out bias_bridge bias_q 1k
+rloop_out loop_bridge loop_q 1k
+rpre_out pre_bridge pre_q 1k
+rdrive_out drive_bridge drive_q 1k
+rready_out ready_bridge ready_q 1k
 
 * OUTPUT BUFFERS
 xbias_buffer bias_q VSS VSS DVDD DVDD BIAS_EN sky130_fd_sc_hd__buf_2
@@ -27,7 +37,18 @@ xdrive_buffer drive_q VSS VSS DVDD DVDD DRV_EN sky130_fd_sc_hd__buf_2
 xready_buffer ready_q VSS VSS DVDD DVDD READY sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
-cgated_clock gated_clock VSS 25f   $ 13 flop clock pins and 40 um of route
+* The bridges give CLK, EN and RST_N no load of their own, so the pins of the
+* flops are added here with the route.
+cclock_wire CLK VSS 10f
+cenable_wire EN VSS 8f
+creset_wire RST_N VSS 30f           $ 13 reset pins
+cgated_clock gated_clock VSS 25f   $ 13 clock pins and 40 um of route
+cgate_wire gate_enable VSS 5f
+cbias_q bias_q VSS 5f
+cloop_q loop_q VSS 5f
+cpre_q pre_q VSS 5f
+cdrive_q drive_q VSS 5f
+cready_q ready_q VSS 5f
 cbias_wire BIAS_EN VSS 20f
 cloop_wire LOOP_EN VSS 20f
 cpre_wire PRE_EN VSS 20f
