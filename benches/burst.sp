@@ -58,7 +58,9 @@ xring ring_k j 0 ring
 .control
 set num_threads=1
 save v(en) v(ready) v(xdut.vl) v(ring_k) v(j) v(din) v(vddh) v(xdut.xcore.gp) v(xdut.xcore.pc) v(xdut.xcore.nc) v(xdut.xcore.gn) v(xdut.xcore.yp) v(xdut.xcore.xn)
-tran 2p $&tstop 0 10p
+* ngspice caps its time step at the print step, so that is kept at 20 ps
+* and the truncation error sets the step at the edges.
+tran 20p $&tstop
 
 set wr_singlescale
 set wr_vecnames

@@ -52,7 +52,9 @@ xring ring_k j 0 ring
 .control
 set num_threads=1
 save v(j) v(din) v(dvdd) v(vddh) v(vref) i(vdvdd) i(vvddh) i(vvref) v(vl)
-tran 2p $&tstop 0 5p
+* ngspice caps its time step at the print step, so that is kept at 20 ps
+* and the truncation error sets the step at the edges.
+tran 20p $&tstop
 
 let p0 = tdata + 127*ui
 let p1 = tdata + 254*ui

@@ -3,7 +3,7 @@
 * stage of the same register, so it is DIN delayed by exactly one UI. Both
 * leave through 30 ps ramps and 100 ohm, as from the host's serialiser.
 .subckt prbs7 DIN DPOST VSS rate=2.5 vhigh=1.8 delay=1n
-vclk clk VSS pulse(0 1 {delay} 1p 1p {0.5/rate*1e-9} {1e-9/rate})
+vclk clk VSS pulse(0 1 {delay} 50p 50p {0.5/rate*1e-9} {1e-9/rate})
 aclk [clk] [dclk] clkbridge
 a1 d1 dclk NULL NULL q1 NULL dff1
 a2 q1 dclk NULL NULL q2 NULL dff0

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+who read only the requirements and the plan. Each finding below came with a
+failing case worked by hand, and the plan was changed for every one of them. No
+requirement was eased. The last column names the bench row or recorded run that
+covers the finding in this release, and says where that is still missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - ff_hot, a falling edge: the NMOS cascode conducts only once XN has dropped a
+       threshold below its gate, so it sees about 2.5 V while the pad is still high.
+       The PMOS cascode does the same on rising edges at code 0.
+     - serious
+     - Both cascode gates move on every edge. The carrying cascode gets a threshold
+       plus overdrive, the cascode that turns off gets one replica threshold so its
+       mid-node lands at DVDD.
+     - Rows stress_peak and stress_settled on the burst bench at codes 0 and 15.
+       Single-edge run of outstage and predriver with the pulse onset swept by 20 ps
+       each way, recorded at tt in doc/edge_stress.md.
+   * - DR-2
+     - ss_cold, code 15: the op-amp sits at its low rail while VL is low, VL
+       overshoots by 0.24 to 0.9 V after the precharge and cannot settle by READY.
+     - serious
+     - A comparator in the precharge block stops the fast source one code short.
+       The op-amp output is clamped just below the shunt threshold while VL is
+       low. BIAS lasts 20 ns, CHARGE and SETTLE 24 ns each.
+     - Row wake on the burst bench at codes 0 and 15. The recorded wake-up after a
+       20 ns power-down is not made yet.
+   * - DR-3
+     - ff_hot, power-down with CLK running: the flops' clock pins alone draw about
+       90 uA, and d_cosim shows no current.
+     - serious
+     - No flop is clocked in OFF. CLK enters through one kit and2 enabled by EN or
+       a state other than OFF, simulated from the kit's SPICE in the pd bench.
+     - Row pd_current on the pd bench at ff_hot, with CLK running.
+   * - DR-4
+     - ff_hot, code 0: DRV_EN falls a few hundred picoseconds after a data edge and
+       cuts its pulse, leaving YP near 2.3 V with the pad at 0 V.
+     - serious
+     - DRV_EN low parks GP and GN, engages the mid-node clamps at once and leaves
+       the pulse generators armed.
+     - Rows stress_peak and stress_settled on the burst bench, which drops EN with
+       data running. The sweep of that edge by 300 ps each way is not recorded yet.
+   * - DR-5
+     - ss_cold, code 4: the N-side FFE current returns through M4 into VL and lifts
+       it by 0.27 V in a six-zero run.
+     - serious
+     - Each N leg has a twin that sinks the same current from VL to VSS.
+     - A prbs run with EQP = EQN = 15 at ss_cold and ff_hot is not recorded yet.
+   * - DR-6
+     - Any corner, a falling edge: GP feed-through lifts the floating pad 9 to
+       13 mV above VDDH, and GN kicks it below VL on rising edges.
+     - serious
+     - Short break-before-make gap with the carrying cascode already pulsed, or
+       feed-through cancellation.
+     - Rows pad_range and junction_reverse on the burst bench at codes 0 and 15.
+   * - DR-7
+     - ff_hot, code 0: the data current into VL is 0.97 mA, not 0.6 mA, and with
+       the keep current through a 25 ohm shunt VL is 41.5 mV.
+     - serious
+     - Shunt at most 12 ohm at ss_cold, the code-0 floor as its own budget line.
+     - Row vl_error at every code, with vlmean printing the shunt current.
+   * - DR-8
+     - ss_cold, code 1: the shunt is in triode and the loop gain is 40 times lower
+       than at code 15, so the data-start step takes 1.7 us to settle.
+     - serious
+     - Loop budgeted per code (5 MHz at code 1, 20 MHz from code 4 up), dummy data
+       load in the precharge block, vlmean runs of at most 200 ns.
+     - Row loop_stability on the loop bench at codes 1, 4 and 15, which also prints
+       the crossover, and row vl_error at code 1.
+   * - DR-9
+     - vlmean is about 80% of a CI pass, and its time rested on a guessed
+       simulation rate.
+     - minor
+     - Measure CPU seconds per simulated nanosecond and cap run lengths.
+     - The bench CPU times recorded in doc/cpu_time.md.
