@@ -50,3 +50,15 @@ signoff: all
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# MAIN JOB
+# The burst bench at tt through signoff, and its eye diagram at code 0 and 15.
+.PHONY: burst
+burst: all
+	signoff sim signoff/medring.toml burst --corner tt
+	@mkdir -p doc
+	for folder in build/signoff/medring.sim.burst/spec/burst/tt_*; do \
+	    code=$${folder##*vl_code_}; code=$${code%%.*}; \
+	    python3 python/medring/plot.py $$folder doc/eye_burst_tt_code$$code.png \
+	        "burst bench, tt, VL code $$code, schematic"; \
+	done

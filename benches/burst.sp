@@ -57,7 +57,7 @@ xring ring_k j 0 ring
 
 .control
 set num_threads=1
-save v(en) v(ready) v(xdut.vl) v(ring_k) v(j) v(din) v(vddh) v(xdut.xcore.gp) v(xdut.xcore.pc) v(xdut.xcore.nc) v(xdut.xcore.gn) v(xdut.xcore.yp) v(xdut.xcore.xn)
+save v(en) v(ready) v(xdut.vl) v(ring_k) v(j) v(din) v(vddh) v(xdut.xcore.gp) v(xdut.xcore.pc) v(xdut.xcore.nc) v(xdut.xcore.gn) v(xdut.xcore.yp) v(xdut.xcore.xn) v(dvdd)
 * ngspice caps its time step at the print step, so that is kept at 20 ps
 * and the truncation error sets the step at the edges.
 tran 20p $&tstop
@@ -77,7 +77,8 @@ let nc = v(xdut.xcore.nc)
 let gn = v(xdut.xcore.gn)
 let yp = v(xdut.xcore.yp)
 let xn = v(xdut.xcore.xn)
-wrdata wave.dat en ready vl pad vj din vddh gp pc nc gn yp xn
+let dvdd = v(dvdd)
+wrdata wave.dat en ready vl pad vj din vddh dvdd gp pc nc gn yp xn
 
 let t_stop = tstop
 let n_bits = 127

@@ -38,7 +38,9 @@ req6 eq_s eqn2 100
 req7 eq_s eqn3 100
 
 * ACTIVE STATE
-von on_s 0 {vdd}
+* The enables rise after the operating point, so the level-shifter latches
+* start from the state that DRV_EN low forces. VL starts at its code.
+von on_s 0 pwl(0 0 1n 0 1.03n {vdd})
 voff off_s 0 0
 rbias on_s bias_en 100
 rloop on_s loop_en 100
@@ -48,6 +50,7 @@ rpre off_s pre_en 100
 xcore din dpost eqp0 eqp1 eqp2 eqp3 eqn0 eqn1 eqn2 eqn3 vlcode0 vlcode1 vlcode2 vlcode3
 + vref bias_en loop_en pre_en drv_en ring_k vl dvdd vddh 0 medring_core
 xring ring_k j 0 ring
+.ic v(vl)={0.05*code}
 
 .control
 set num_threads=1

@@ -18,11 +18,19 @@ xpre_charge PRE_EN LOOP_EN DRV_EN DIN VBN VREFM VL DVDD VSS precharge
 
 * WIRE LOADS
 cgp GP DVDD 20f
-cgn GN VSS 20f
+cgpb GPB DVDD 10f
 cpc PC VSS 20f
 cnc NC VSS 20f
-cyp YP VSS 10f
-cxn XN VSS 10f
+cgn GN VSS 20f
+cgnb GNB VSS 10f
+cyp YP VSS 20f
+cxn XN VSS 20f
+ctp0 TP0 DVDD 5f
+ctp1 TP1 DVDD 5f
+ctp2 TP2 DVDD 5f
+ctp3 TP3 DVDD 5f
 cpad RING_K VSS 30f
 cvl VL VSS 50f
+cvbn VBN VSS 20f
+cvrefm VREFM VSS 20f
 .ends medring_core

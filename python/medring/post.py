@@ -25,6 +25,8 @@ OUTPUT_STAGE = (
     Device("M2", gate="pc", source="yp", drain="pad"),
     Device("M3", gate="nc", source="xn", drain="pad"),
     Device("M4", gate="gn", source="vl", drain="xn"),
+    Device("MKP", gate="gp", source="dvdd", drain="yp"),
+    Device("MKN", gate="gn", source="dvdd", drain="xn"),
 )
 
 
