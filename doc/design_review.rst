@@ -84,3 +84,72 @@ covers the finding in this release, and says where that is still missing.
      - minor
      - Measure CPU seconds per simulated nanosecond and cap run lengths.
      - The bench CPU times recorded in doc/cpu_time.md.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification, again without simulation,
+found five more cases. Each was worked through on the first cut as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - ff_hot, code 4, DIN held at 1: nothing holds the off-side mid-node XN, and
+       the leakage of M3 from the pad lifts it past 1.98 V on M4 within some
+       hundreds of nanoseconds, longer than any bench holds a level.
+     - serious
+     - Keepers gated by the main devices' gates (MKP by GP, MKN by GN) hold the
+       off-side mid-node at DVDD while the output is static. They also clamp both
+       mid-nodes in power-down, when GP sits at VDDH and GN at 0.
+     - Run once in a scratch deck at ff_hot with VL = 0.75 V: after 3 us of static
+       one XN stays at 1.890 V (M3 |VDS| 1.89 V, M4 1.14 V), and after 3 us of
+       static zero YP stays at 1.890 V. A static run kept as a bench is not built
+       yet and stands on the pending list.
+   * - R2-2
+     - Power-down with the host still sending an idle pattern: DRV_EN low parks
+       only GP and GN, so input buffers, level shifters and pulse generators keep
+       switching, about 24 uA for a single 10 fF node.
+     - serious
+     - DIN and DPOST are gated in the input buffer once a delay chain after
+       DRV_EN falls has let the last edge complete. In the precharge block DIN
+       enters only a NAND gated by DRV_EN.
+     - Row pd_current on the pd bench, which runs with DIN and DPOST toggling at
+       2.5 Gb/s and CLK running.
+   * - R2-3
+     - EQN = 15, code 15, DIN = DPOST = 0 during wake-up: the N-leg twins sink
+       their current from VL while M4 is off, and hold VL near 0 V against the
+       precharge.
+     - serious
+     - The tap decode forces every leg and twin off while DRV_EN is low.
+     - Run once in a scratch deck at ff_hot in power-down with every EQ bit high
+       and both inputs toggling: VL's source carried 63 pA. The burst run with
+       EQP = EQN = 15 during wake-up is not built yet and stands on the pending
+       list.
+   * - R2-4
+     - READY rises while VL is still 100 mV off and VL enters its band only later;
+       the plan's definition reads the later time and passes, although data-valid
+       was false in between.
+     - serious
+     - The wake-up figure is refused, and the row fails, when VL lies outside
+       20 mV of its final value at READY or leaves that band before the first
+       data edge.
+     - Tests of the wake-up measurement with VL settling after READY and leaving
+       its band after READY. The burst run with data from READY is not built yet
+       and stands on the pending list.
+   * - R2-5
+     - A 10 ns EN pulse sets the synchroniser, then the clock gate cuts the edge
+       that moves the state, so BIAS_EN can set with the state still OFF and the
+       clock stopped.
+     - serious
+     - The clock gate is also enabled while either synchroniser flop is high, so
+       a captured request is always clocked through to BIAS and back to OFF.
+     - RTL bench in tests/seq with EN pulses of 1 to 10 ns at eight clock phases,
+       run in Icarus and Verilator while building, not yet part of CI. The test on
+       the gate-level netlist is not built yet and stands on the pending list.

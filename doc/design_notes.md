@@ -29,3 +29,83 @@ says which run showed it.
 - **The first short-pulse test missed a gate enable without the synchroniser
   terms.** With zero gate delays a 10 ns pulse always sees three clock edges. The
   test now sweeps pulses of 1 to 10 ns over eight clock phases.
+
+## Output stage and pre-driver
+
+- **Level-shifter latch at its metastable point in the operating point** (H = HB =
+  2.63 V). A capacitor-coupled latch has no DC input. A cascoded hold path driven
+  by PDD (DRV_EN low, delayed) now pulls H below the trip point, so every bench
+  starts with DRV_EN low and raises it after the operating point.
+- **The hold path stopped H at 2.84 V.** Its PMOS had its body on VHI, which raised
+  the threshold to about 0.8 V against a stronger latch PMOS. The hold PMOS got its
+  own n-well on H and 2 um of width, and the latch PMOS was weakened to L = 0.3.
+- **Skewed latch sizes did not choose a safe power-up state.** A bistable latch is
+  never defined at DC. The skew was dropped in favour of the hold path.
+- **A delay chain in a pulse generator oscillated.** An internal net name collided
+  with the chain output. Internal names are now unique.
+- **nfet_01v8 stopped with "Pclm not positive"** at 1.5 to 1.68 um fingers with
+  nf = 4, and at 6.72 um with nf = 2 at ff. These sizes fall in bad model bins. The
+  tap twin fingers are 2 um, and every distinct device size is run at tt, ss and ff
+  (27 C and 85 C) before it is used.
+- **The carrying mid-node fell to 1.2 V** (M3 |VDS| 2.4 V) with cascodes as wide as
+  the main devices, because the main device's saturation current exceeded what
+  the cascode carries at the carry overdrive. The cascodes are now twice as wide
+  (M2 200 um, M3 100 um).
+- **A carry pulse that led the main turn-on moved the mid-node** (YP down to 1.2 V,
+  XN up to 2.2 V), because the pulse shares charge between pad and mid-node in the
+  break-before-make gap. The onset was moved toward the main turn-on, which fixed
+  it only in part.
+- **The landing pulse together with the carry gave M2 |VGS| 2.3 V** while YP was
+  still at VDDH. The landing now starts after the carry.
+- **The GN path ran 40 ps behind the GP path.** The low-domain replica shifter's
+  output was taken from its weak inner inverter. The replica is now driven at the
+  same logic depth and its output taken from Y.
+- **Early pulses were runts.** Gate delays were first taken as 15 ps, while sky130
+  gates at a fan-out of three or four take 35 to 50 ps. Chains and drivers were
+  resized.
+
+## VL regulator and precharge
+
+- **VL sat 40 mV below its code at light load** (tt). The op-amp's output clamp sat
+  too close to the light-load gate voltage and conducted during regulation. The
+  clamp now sits about 0.3 V below the first-stage output and feeds the tail
+  current from there into the output.
+- **VL read 137 mV at code 1** (tt, 300 mV at ff). The NMOS mirror sat at 0.9 V, so
+  the PMOS input pair ran out of headroom at low common mode. The mirror is now an
+  lvt pair in weak inversion, and the lvt second-stage device is sized so that the
+  first-stage output equals the mirror level, which leaves a systematic offset
+  within 5 mV.
+- **VL read 14 to 30 mV high at code 1, ff_hot.** The clamp device conducted in
+  reverse and loaded the first stage. Its gate now follows a replica of the
+  first-stage level plus a wide diode, so it is off in both directions while the
+  loop regulates.
+- **Tap 15 read 9 mV low.** The string's power-down switch was about 470 ohm and is
+  now 200 um wide.
+- **The keep current was 0.29 mA at tt and the fast current 1.15 mA at ss.** The
+  bias resistor was too long and the mirror ratios too small. The resistor is now
+  17.5 um long, with 9 units for keep and 54 for fast.
+- **DIN toggled an inverter in the precharge block during power-down**, found by
+  reading the pd bench's idle pattern against the schematic. DIN now enters only a
+  NAND gated by DRV_EN.
+
+## Open design problems
+
+These rows are still missed or unmeasured. This release is attempt 1 for each
+of them.
+
+- Output-stage stress. On rising pad edges the carry pulse on the 200 um PC gate
+  is too deep and returns too late, so M2 |VGS| reaches about 2.7 V at tt, and the
+  NC carry leads GN. A lighter M2 or a stronger PC driver, with the pulse timing
+  taken from the GP and GN driver stages, is the next step.
+- Pad range and junction. The pad overshoots VDDH by about 90 mV and undershoots
+  VL by about 80 mV in the single-edge run at tt. The feed-through cancellation
+  capacitors need resizing or retiming.
+- GP against GN skew is about 35 ps on rising pad edges at tt, against 20 ps.
+- The DVDD net current. With the FFE off DVDD supplies only 0.33 mA, because the
+  NC pulse clamp and the YP keeper return VDDH current into DVDD. At EQP = 15 the P
+  legs would push about 7 mA into DVDD, so the net current would turn negative.
+  The twins match the N legs only near code 4.
+- The wake-up hand-over is slew-limited at about 35 mV/ns, and VL overshoots its
+  code by about 0.27 V at code 15 before the loop takes over. At code 1 VL rises to
+  about 0.17 V during BIAS, because keep and dummy currents charge VL before the
+  loop is alive.
