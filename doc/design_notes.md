@@ -109,3 +109,18 @@ of them.
   code by about 0.27 V at code 15 before the loop takes over. At code 1 VL rises to
   about 0.17 V during BIAS, because keep and dummy currents charge VL before the
   loop is alive.
+
+## Sequencer flow
+
+- **No violation count was read on the first flow run.** The parser took the last
+  "Number of violations = 0." line of the route log, and the trailing period failed
+  the integer check. The count now comes from `detailedroute__route__drc_errors` in
+  5_2_route.json.
+- **Slacks came out in seconds.** `sta::worst_slack_cmd` returns SI units. The
+  script uses `worst_slack -max` and `-min`, which give nanoseconds.
+- **The clock gate's enable is not timed.** OpenSTA treats the path from the gated
+  flops back into the and2's enable as a loop and cuts it at the OR gate in front
+  of the enable pin, so neither the flow nor the script checks it. From the
+  unconstrained arrivals at the fast corner, BIAS_EN falls about 0.5 ns after the
+  edge that moves the state to OFF, which can leave a last gated pulse of about
+  0.7 ns. This estimate is not checked by a timer and stands on the pending list.
