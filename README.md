@@ -24,9 +24,36 @@ Every figure below is from the schematic (xschem leaves with junction areas and
 estimated wire loads, hand-written SPICE above them), simulated in ngspice by
 `signoff run signoff/medring.toml`. No block is drawn yet, so no figure comes from
 an extracted layout, and the Python model is not built yet. The run that made
-the figures and its date are named under the table.
+the figures is named under the table.
 
-RESULTS_TABLE
+| Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
+|---|---|---|---|---|
+| Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.23 Vpp (tt 3.41) | ss_cold | met |
+| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.79 UI (tt 0.815) | ss_cold | met |
+| Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
+| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.6 ns, refused at code 0 | tt and ff_hot, code 0 | missed |
+| Peak device stress | <= 2.1 V | 3.01 V (tt 2.93) | ss_cold, code 15 | missed |
+| Settled device stress | <= 1.98 V | 3.01 V (tt 2.93) | ss_cold, code 15 | missed |
+| Pad within 0 V and VDDH | >= 0 V | -0.186 V (tt -0.092) | ss_cold, code 15 | missed |
+| Junction reverse bias | >= 0 V | -0.088 V (tt -0.055) | ss_cold, code 0 | missed |
+| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 29.9 mV | ff_hot, code 0 | met |
+| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 9.65 mW | tt | met |
+| Power-down current, CLK and data running | <= 10 uA | 4.82 uA | ff_hot | met |
+| VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 54.7 deg | tt, code 15 | met |
+| Bias start-up to 90% | <= 20 ns | 5.03 ns | ss_cold | met |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0.71) | ss_cold | missed, gates nothing |
+| Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
+| Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.45 ns, 0.22 ns, 0 | slow and fast Liberty | met |
+| Model against transistors, FFE gain (stretch) | | not built | | open |
+
+The analog figures are from the CI run of commit 8903bc6 on a clean clone
+(2026-12-20), schematic. The two sequencer rows were added after it and come
+from `signoff sim signoff/medring.toml seqbench` and `seqflow` on the same day.
+The eye diagrams of the burst bench at tt are doc/eye_burst_tt_code0.png and
+doc/eye_burst_tt_code15.png, from the same CI run. doc/cpu_time.md gives the
+simulation time of each bench, doc/design_review.rst the review findings and
+how each is covered, and doc/design_notes.md the failures met and the open
+design problems.
 
 ## Commands
 

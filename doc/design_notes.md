@@ -90,8 +90,9 @@ says which run showed it.
 
 ## Open design problems
 
-These rows are still missed or unmeasured. This release is attempt 1 for each
-of them.
+These rows are still missed or unmeasured. The circuits in this release are
+attempt 1 for each of them, and their figures come from the CI run named in the
+README.
 
 - Output-stage stress. On rising pad edges the carry pulse on the 200 um PC gate
   is too deep and returns too late, so M2 |VGS| reaches about 2.7 V at tt, and the
@@ -124,3 +125,54 @@ of them.
   unconstrained arrivals at the fast corner, BIAS_EN falls about 0.5 ns after the
   edge that moves the state to OFF, which can leave a last gated pulse of about
   0.7 ns. This estimate is not checked by a timer and stands on the pending list.
+- VL leaves its band right after READY at code 0 (tt and ff_hot), so the wake
+  row is refused there. In power-down the keepers park the pad at DVDD, and when
+  DRV_EN rises together with READY, M4 dumps the pad and mid-node charge (about
+  0.5 pC) into VL. VL steps by about 13 mV and spikes past 20 mV for a moment
+  while READY is already high. Raising DRV_EN a cycle before READY, or parking
+  the pad near VL, are the candidate fixes.
+
+## Stress, attempt 2
+
+A second attempt at the output-stage stress was run in a scratch copy of this
+release at tt and has not landed yet, because every row would have to be rerun
+at every corner. Its changes, in the device lists of the transmit path:
+
+- pulsegen_hi: the series hold pair (48 um each) became one 160 um PMOS driven by
+  its own NAND (20/40), the replica diode grew from 40 to 190 um, the carry
+  pull-down from 20 to 32 um, the carry gates to 8/16 and 16/32, the landing
+  inverter to 1/2, and the carry chain was cut from 5 to 3 stages.
+- pulsegen_lo: the series hold pair (8 um each) became one 48 um NMOS driven by a
+  NOR (8/16) with a new landing inverter (1/2), the replica diode grew from 8 to
+  80 um, the carry pull-up from 12 to 24 um, the carry gates to 3/12 and 8/16, and
+  the five chain stages from 0.42/0.84 um to 1/2 um.
+- outstage: M4 from 40 to 64 um, MKN from 8 to 12 um, CFP from 4 x 4 to 6 x 6 um,
+  CFN from 3 x 3 to 5.8 x 5.8 um.
+- Gate drivers: gatedrv_lo (2,4), (12,24), (24,48) and gatedrv_hi (4,8), (24,48),
+  (64,48).
+
+Its burst runs at tt (schematic, `signoff sim ... burst --corner tt`) gave:
+
+| Figure | Limit | Code 0, attempt 1 | Code 0, attempt 2 | Code 15, attempt 1 | Code 15, attempt 2 |
+|---|---|---|---|---|---|
+| stress_peak_v | <= 2.1 | 2.554 | 1.978 | 2.926 | 2.037 |
+| stress_settled_v | <= 1.98 | 2.554 | 1.978 | 2.926 | 1.978 |
+| pad_margin_v | >= 0 | -0.087 | -0.030 | -0.092 | -0.031 |
+| junction_min_v | >= 0 | -0.055 | -0.022 | 0.700 | 0.692 |
+| bit_errors | 0 | 0 | 0 | 0 | 0 |
+
+ss_cold and ff_hot were not run. The single-edge deck at tt with the pulse onset
+swept by 20 ps each way reached 2.48 V, so the timing margin of a carry that ends
+on a fixed delay is thin. What it taught us:
+
+- PC must fall to about 0.7 V before GP falls, because the PMOS cascode needs 1.1
+  to 1.3 V of gate drive at the edge current, so the carry pull-down must be
+  strong and clamped by a wide replica.
+- The carry feed-through through the cascodes' gate-drain capacitance into the
+  floating pad is what is left of the pad-range miss.
+- At code 15 M4 sees only DVDD - VL of gate drive, and falling edges did not
+  finish within a UI until M4 was widened.
+
+Note that benches/edge.sp feeds the pulse generators through ideal delay lines,
+which take their input load off UH and VR, so its zero-skew case is not exactly
+the timing of the pre-driver netlist.
