@@ -48,7 +48,9 @@ covers the finding in this release, and says where that is still missing.
        cuts its pulse, leaving YP near 2.3 V with the pad at 0 V.
      - serious
      - DRV_EN low parks GP and GN, engages the mid-node clamps at once and leaves
-       the pulse generators armed.
+       the pulse generators armed. The clamps are the mid-node keepers, gated by
+       GP and GN, so they hold YP and XN at DVDD as soon as both gates are parked,
+       and no separate clamp control crosses into the high domain.
      - Rows stress_peak and stress_settled on the burst bench, which drops EN with
        data running. The sweep of that edge by 300 ps each way is not recorded yet.
    * - DR-5
@@ -150,6 +152,6 @@ found five more cases. Each was worked through on the first cut as below.
      - serious
      - The clock gate is also enabled while either synchroniser flop is high, so
        a captured request is always clocked through to BIAS and back to OFF.
-     - RTL bench in tests/seq with EN pulses of 1 to 10 ns at eight clock phases,
-       run in Icarus and Verilator while building, not yet part of CI. The test on
+     - The sequencer bench (seqbench, rows seq_bench and seq_reset) with EN pulses
+       of 1 to 10 ns at eight clock phases, in Verilator and Icarus. The test on
        the gate-level netlist is not built yet and stands on the pending list.
