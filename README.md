@@ -41,7 +41,7 @@ the figures is named under the table.
 | Power-down current, CLK and data running | <= 10 uA | 4.82 uA | ff_hot | met |
 | VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 54.7 deg | tt, code 15 | met |
 | Bias start-up to 90% | <= 20 ns | 5.03 ns | ss_cold | met |
-| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0.71) | ss_cold | missed, gates nothing |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0.65) | ss_cold | missed, gates nothing |
 | Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
 | Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.45 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Model against transistors, FFE gain (stretch) | | not built | | open |
@@ -72,8 +72,9 @@ sequencer's d_cosim library from the RTL.
 ## Tools
 
 The project needs ngspice (45, with XSPICE and d_cosim), xschem, Verilator 5,
-Python 3 with numpy and pytest (matplotlib for the plots), the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy
+and pytest (matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command, which runs the
 benches over the corners and holds each figure to the locked limits. Only a run
 whose last line is `SIGNOFF PASS` is signed off. Until then `signoff run` ends
 with `SIGNOFF OPEN`, and signoff/pending lists every row and part that is still
