@@ -46,11 +46,11 @@ the figures is named under the table.
 | Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.45 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Model against transistors, FFE gain (stretch) | | not built | | open |
 
-The analog figures are from the CI run of commit 8903bc6 on a clean clone
-(2026-12-20), schematic. The two sequencer rows were added after it and come
-from `signoff sim signoff/medring.toml seqbench` and `seqflow` on the same day.
-The eye diagrams of the burst bench at tt are doc/eye_burst_tt_code0.png and
-doc/eye_burst_tt_code15.png, from the same CI run. doc/cpu_time.md gives the
+Every figure is from the CI run of commit f02e6aa on a clean clone with an empty
+HOME (2026-12-20), schematic, whose `signoff run` ended in SIGNOFF OPEN. The
+earlier CI run of commit 8903bc6 gave the same analog figures and made the eye
+diagrams of the burst bench at tt, doc/eye_burst_tt_code0.png and
+doc/eye_burst_tt_code15.png. doc/cpu_time.md gives the
 simulation time of each bench, doc/design_review.rst the review findings and
 how each is covered, and doc/design_notes.md the failures met and the open
 design problems.

@@ -17,10 +17,11 @@ unloaded core.
 | loop (AC) | 9 | | 3 | | 28 |
 | pd | 1 | 100 | 4 | | 4 |
 
-The whole `.ci/run` took 72 minutes of wall time (456 CPU-minutes), of which
-`signoff run` was 72 minutes. vlmean is 88% of the CPU time. The sequencer's
-bench (about 30 s) and its flow (about 160 s) were added after that run and are
-not in these figures.
+The whole `.ci/run` took 72 minutes of wall time (456 CPU-minutes), nearly all
+of it in `signoff run`, with about two other processes on the machine. vlmean is
+88% of the CPU time. The CI run of commit f02e6aa, which adds the sequencer's
+bench (about 30 s) and flow (about 160 s) and had the machine to itself, took
+64 minutes (478 CPU-minutes).
 
 The plan's estimate was 0.5 CPU-s per simulated nanosecond. The transistor core
 runs four to six times slower: the pre-driver, input buffer, DAC tap trees and
