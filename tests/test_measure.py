@@ -70,27 +70,25 @@ def test_one_late_edge_early_or_late_in_the_pattern():
 
 # BIT ERRORS
 
+def errors_against_source(received_bits):
+    """Bit errors and lag of a received NRZ against a PRBS7 source, on a shared time grid."""
+    source_time, source = nrz(prbs7(140), UI, 1e-9, 0, 1.8, 30e-12, 30e-12)
+    time, value = nrz(received_bits, UI, 1e-9 + 150e-12, LOW, HIGH, 80e-12, 80e-12)
+    grid = np.union1d(source_time, time)
+    eye = measure_eye(grid, np.interp(grid, time, value), 3e-9, 127, UI)
+    return bit_errors(eye, grid, np.interp(grid, source_time, source), UI)
+
+
 def test_delayed_copy_has_no_errors_and_a_flipped_bit_is_counted():
     bits = prbs7(140)
-    source_time, source = nrz(bits, UI, 1e-9, 0, 1.8, 30e-12, 30e-12)
     lagged = np.concatenate([[bits[0]] * 2, bits[:-2]])
-    time, value = nrz(lagged, UI, 1e-9 + 150e-12, LOW, HIGH, 80e-12, 80e-12)
-    grid = np.union1d(source_time, time)
-    source_on_grid = np.interp(grid, source_time, source)
-    value_on_grid = np.interp(grid, time, value)
-    eye = measure_eye(grid, value_on_grid, 3e-9, 127, UI)
-    errors, lag = bit_errors(eye, grid, source_on_grid, UI)
+    errors, lag = errors_against_source(lagged)
     assert errors == 0
     assert lag in (2, 3)
 
     flipped = lagged.copy()
     flipped[60] ^= 1
-    time, value = nrz(flipped, UI, 1e-9 + 150e-12, LOW, HIGH, 80e-12, 80e-12)
-    grid = np.union1d(source_time, time)
-    source_on_grid = np.interp(grid, source_time, source)
-    value_on_grid = np.interp(grid, time, value)
-    eye = measure_eye(grid, value_on_grid, 3e-9, 127, UI)
-    errors, _ = bit_errors(eye, grid, source_on_grid, UI)
+    errors, _ = errors_against_source(flipped)
     assert errors in (1, 2)
 
 
