@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and
-who read only the requirements and the plan. Each finding below came with a
-failing case worked by hand, and the plan was changed for every one of them. No
+Before design work the plan went through a review that took only the
+requirements and the plan as input, with no part in writing either. Each finding
+below came with a failing case worked through step by step, without simulation,
+and the plan was changed for every one of them. No
 requirement was eased. The last column names the bench row or recorded run that
 covers the finding in this release, and says where that is still missing.
 
