@@ -111,7 +111,8 @@ found five more cases. Each was worked through on the first cut as below.
      - Keepers gated by the main devices' gates (MKP by GP, MKN by GN) hold the
        off-side mid-node at DVDD while the output is static. They also clamp both
        mid-nodes in power-down, when GP sits at VDDH and GN at 0.
-     - Run once in a scratch deck at ff_hot with VL = 0.75 V: after 3 us of static
+     - Run once on the schematic in a scratch deck at ff_hot with VL = 0.75 V
+       (leaves of commit 8903bc6): after 3 us of static
        one XN stays at 1.890 V (M3 |VDS| 1.89 V, M4 1.14 V), and after 3 us of
        static zero YP stays at 1.890 V. A static run kept as a bench is not built
        yet and stands on the pending list.
@@ -124,14 +125,16 @@ found five more cases. Each was worked through on the first cut as below.
        DRV_EN falls has let the last edge complete. In the precharge block DIN
        enters only a NAND gated by DRV_EN.
      - Row pd_current on the pd bench, which runs with DIN and DPOST toggling at
-       2.5 Gb/s and CLK running.
+       2.5 Gb/s and CLK running: 4.82 uA at ff_hot, schematic, in the CI run of
+       commit f02e6aa.
    * - R2-3
      - EQN = 15, code 15, DIN = DPOST = 0 during wake-up: the N-leg twins sink
        their current from VL while M4 is off, and hold VL near 0 V against the
        precharge.
      - serious
      - The tap decode forces every leg and twin off while DRV_EN is low.
-     - Run once in a scratch deck at ff_hot in power-down with every EQ bit high
+     - Run once on the schematic (leaves of commit 8903bc6) in a scratch deck at
+       ff_hot in power-down with every EQ bit high
        and both inputs toggling: VL's source carried 63 pA. The burst run with
        EQP = EQN = 15 during wake-up is not built yet and stands on the pending
        list.

@@ -1,6 +1,6 @@
 # Single-edge stress of the output stage
 
-These figures come from the schematic at the typical corner (tt, 27 C, DVDD 1.8 V, VDDH 3.6 V), simulated with ngspice-45 by `benches/edge.sp`. The deck is run by hand from `benches/` (`ngspice -b edge.sp`) after `make xschem`, and is not part of the sign-off run.
+These figures come from the schematic at the typical corner (tt, 27 C, DVDD 1.8 V, VDDH 3.6 V), simulated with ngspice-45 by `benches/edge.sp` on the leaves of commit 8903bc6 (the leaves of this release, whose netlists the generator reproduces unchanged). The deck is run by hand from `benches/` (`ngspice -b edge.sp`) after `make xschem`, and is not part of the sign-off run.
 
 ## Setup
 
