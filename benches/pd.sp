@@ -39,9 +39,10 @@ tran 5p 100n
 meas tran dvdd_mean avg i(vdvdd) from=52n to=100n
 meas tran vddh_mean avg i(vvddh) from=52n to=100n
 meas tran vref_mean avg i(vvref) from=52n to=100n
-let pd_dvdd_ua = -1e6 * dvdd_mean
-let pd_vddh_ua = -1e6 * vddh_mean
-let pd_vref_ua = -1e6 * vref_mean
+* Magnitude of each supply's mean, since charge that edges borrow from a rail and return is not drawn
+let pd_dvdd_ua = 1e6 * abs(dvdd_mean)
+let pd_vddh_ua = 1e6 * abs(vddh_mean)
+let pd_vref_ua = 1e6 * abs(vref_mean)
 let pd_current_ua = pd_dvdd_ua + pd_vddh_ua + pd_vref_ua
 echo "pd_current_ua = $&pd_current_ua"
 echo "pd_dvdd_ua = $&pd_dvdd_ua"
