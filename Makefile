@@ -53,12 +53,16 @@ signoff: all
 
 # MAIN JOB
 # The burst bench at tt through signoff, and its eye diagram at code 0 and 15.
+# matplotlib is checked first so that a missing plotter fails before the run.
 .PHONY: burst
 burst: all
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "make burst: matplotlib is missing (python3 -m pip install matplotlib)"; exit 1; }
 	signoff sim signoff/medring.toml burst --corner tt
 	@mkdir -p doc
-	for folder in build/signoff/medring.sim.burst/spec/burst/tt_*; do \
+	@set -e; for folder in build/signoff/medring.sim.burst/spec/burst/tt_*; do \
+	    [ -d "$$folder" ] || { echo "make burst: no burst run folder under build/signoff/medring.sim.burst"; exit 1; }; \
 	    code=$${folder##*vl_code_}; code=$${code%%.*}; \
+	    echo "plot $$folder"; \
 	    python3 python/medring/plot.py $$folder doc/eye_burst_tt_code$$code.png \
 	        "burst bench, tt, VL code $$code, schematic"; \
 	done

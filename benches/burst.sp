@@ -57,7 +57,7 @@ xring ring_k j 0 ring
 
 .control
 set num_threads=1
-save v(en) v(ready) v(xdut.vl) v(ring_k) v(j) v(din) v(vddh) v(xdut.xcore.gp) v(xdut.xcore.pc) v(xdut.xcore.nc) v(xdut.xcore.gn) v(xdut.xcore.yp) v(xdut.xcore.xn) v(dvdd)
+save v(en) v(ready) v(xdut.drv_en) v(xdut.vl) v(ring_k) v(j) v(din) v(vddh) v(xdut.xcore.gp) v(xdut.xcore.pc) v(xdut.xcore.nc) v(xdut.xcore.gn) v(xdut.xcore.yp) v(xdut.xcore.xn) v(dvdd)
 * ngspice caps its time step at the print step, so that is kept at 20 ps
 * and the truncation error sets the step at the edges.
 tran 20p $&tstop
@@ -66,6 +66,7 @@ set wr_singlescale
 set wr_vecnames
 let en = v(en)
 let ready = v(ready)
+let drv_en = v(xdut.drv_en)
 let vl = v(xdut.vl)
 let pad = v(ring_k)
 let vj = v(j)
@@ -78,7 +79,7 @@ let gn = v(xdut.xcore.gn)
 let yp = v(xdut.xcore.yp)
 let xn = v(xdut.xcore.xn)
 let dvdd = v(dvdd)
-wrdata wave.dat en ready vl pad vj din vddh dvdd gp pc nc gn yp xn
+wrdata wave.dat en ready drv_en vl pad vj din vddh dvdd gp pc nc gn yp xn
 
 let t_stop = tstop
 let n_bits = 127

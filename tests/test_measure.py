@@ -8,13 +8,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+from medring import plot  # noqa: E402
 from medring.eye import bit_errors, measure_eye  # noqa: E402
+from medring.post import OUTPUT_STAGE, burst  # noqa: E402
 from medring.post import main as post_main  # noqa: E402
-from medring.stress import (Device, edge_onsets, junction_min, pad_margin,  # noqa: E402
-                            settled_mask, worst_stress)
+from medring.stress import (Device, edge_onsets, junction_min,  # noqa: E402
+                            masked_share_limit, masked_time, pad_margin, settled_mask, worst_stress)
 from medring.wake import wake_time  # noqa: E402
 from medring.waveform import MeasurementError, read_record, read_table  # noqa: E402
-from synthetic import nrz, prbs7, write_table  # noqa: E402
+from synthetic import burst_run, nrz, prbs7, set_pulse, write_run, write_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI = 400e-12
@@ -92,6 +94,14 @@ def test_delayed_copy_has_no_errors_and_a_flipped_bit_is_counted():
     assert errors in (1, 2)
 
 
+@pytest.mark.parametrize("delay", [1, 5])
+def test_lock_lag_is_the_one_of_fewest_errors_early_or_late(delay):
+    bits = prbs7(140)
+    errors, lag = errors_against_source(np.concatenate([[bits[0]] * delay, bits[:-delay]]))
+    assert errors == 0
+    assert lag == delay
+
+
 # FILES
 
 def test_truncated_waveform_fails():
@@ -109,6 +119,33 @@ def test_window_past_the_end_fails():
 def test_missing_or_garbled_file_fails(name):
     with pytest.raises(MeasurementError):
         read_table(CASES / name, ["vj", "din"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("0 0.2 0\n1e-10 0.2 0\n2e-10 0.2 0\n", "header"),
+    ("time vj vj din\n0 0 0 0\n1e-10 0 0 0\n", "repeated"),
+    ("time vj din\n0 0.2 0\n", "fewer than two samples"),
+    ("time vj din\n0 0.2 0\n2e-10 0.2 0\n1e-10 0.2 0\n", "does not increase"),
+    ("time vj din\n0 0.2 0\n1e-10 nan 0\n2e-10 0.2 0\n", "not finite"),
+    ("time vj din\n0 0.2 0\n1e-10 0.2 0 0\n2e-10 0.2 0\n", "fields"),
+])
+def test_malformed_table_fails(tmp_path, text, message):
+    (tmp_path / "wave.dat").write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_table(tmp_path / "wave.dat", ["vj", "din"])
+
+
+@pytest.mark.parametrize("text", ["ui = 4e-10\nt_stop = 5e-8 s\n", "ui = 4e-10\nt_stop = fifty\n"])
+def test_garbled_record_fails(tmp_path, text):
+    (tmp_path / "meta.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        read_record(tmp_path / "meta.txt", ["ui", "t_stop"])
+
+
+def test_absent_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such record"):
+        read_record(tmp_path / "meta.txt", ["ui"])
 
 
 def test_missing_column_fails():
@@ -145,73 +182,206 @@ def test_post_prints_prbs_figures(tmp_path, capsys):
     assert float(printed["prbs_bit_errors"]) == 0
 
 
-# STRESS: THE WORST DEVICE, TERMINAL PAIR AND SIDE IN EITHER ORDER
+# STRESS: THE WORST DEVICE, TERMINAL PAIR AND TIME IN EITHER ORDER
 
-def stress_table(first, second):
+# Gate, source and drain levels at which one pair alone reads 2 V, with either sign
+PAIR_LEVELS = {
+    "vgs": [(2.0, 0.0, 1.0), (0.0, 2.0, 1.0)],
+    "vds": [(1.0, 0.0, 2.0), (1.0, 2.0, 0.0)],
+    "vgd": [(1.0, 0.0, -1.0), (0.0, -1.0, -2.0)],
+}
+
+
+def constant_table(levels, count=11):
+    time = np.linspace(0, 1e-9, count)
+    table = {"time": time}
+    for name, level in levels.items():
+        table[name] = np.full(count, float(level))
+    return table
+
+
+@pytest.mark.parametrize("pair", ["vgs", "vds", "vgd"])
+@pytest.mark.parametrize("polarity", [0, 1])
+def test_each_terminal_pair_is_judged(pair, polarity):
+    gate, source, drain = PAIR_LEVELS[pair][polarity]
+    table = constant_table({"g": gate, "s": source, "d": drain})
+    worst = worst_stress(table, [Device("M", "g", "s", "d")], np.ones(11, bool))
+    assert worst.value == pytest.approx(2.0)
+    assert worst.pair == pair
+
+
+@pytest.mark.parametrize("first, second, device", [(2.0, 1.5, "MA"), (1.5, 2.0, "MB")])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_device_in_both_orders(first, second, device, reverse):
+    table = constant_table({"g1": first, "g2": second, "s": 0.0, "d": 0.5})
+    devices = [Device("MA", "g1", "s", "d"), Device("MB", "g2", "s", "d")]
+    worst = worst_stress(table, devices[::-1] if reverse else devices, np.ones(11, bool))
+    assert (worst.value, worst.device, worst.pair) == (pytest.approx(max(first, second)), device, "vgs")
+
+
+@pytest.mark.parametrize("early, late", [(2.0, 1.5), (1.5, 2.0)])
+def test_worst_time_in_both_orders(early, late):
+    table = constant_table({"g": 1.0, "s": 0.0, "d": 0.0})
+    table["g"][3], table["g"][7] = early, late
+    worst = worst_stress(table, [Device("M", "g", "s", "d")], np.ones(11, bool))
+    assert worst.value == pytest.approx(2.0)
+    assert worst.time == pytest.approx(table["time"][3 if early > late else 7])
+
+
+def test_stress_outside_the_mask_is_ignored():
+    table = constant_table({"g": 1.0, "s": 0.0, "d": 0.0})
+    table["g"][2] = 3.0
+    mask = table["time"] >= table["time"][4]
+    assert worst_stress(table, [Device("M", "g", "s", "d")], mask).value == pytest.approx(1.0)
+
+
+def test_device_with_an_absent_net_is_refused():
+    table = constant_table({"g": 1.0, "s": 0.0, "d": 0.0})
+    with pytest.raises(MeasurementError, match=r"MT \(tp\)"):
+        worst_stress(table, [Device("M", "g", "s", "d"), Device("MT", "tp", "s", "d")], np.ones(11, bool))
+
+
+# EDGE ONSETS AND THE SETTLED WINDOW
+
+EDGE_LOW, EDGE_HIGH, EDGE_START = 0.2, 3.4, 0.5e-9
+ONSET_SHARE = 0.1  # of the swing, from the level the pad leaves
+
+
+def one_edge(sense, ramp=200e-12, top=1.0, drive_until=None):
+    """A pad with a single linear edge from EDGE_START, on a 2 ps grid, and its DRV_EN."""
+    time = np.arange(1000) * 2e-12
+    share = top * np.interp(time, [EDGE_START, EDGE_START + ramp], [0, 1])
+    pad = EDGE_LOW + (EDGE_HIGH - EDGE_LOW) * (share if sense > 0 else 1 - share)
+    enabled = np.ones(time.size, bool) if drive_until is None else time < drive_until
+    return time, pad, enabled
+
+
+def onsets_of(time, pad, enabled):
+    return edge_onsets(time, pad, EDGE_LOW, EDGE_HIGH, UI, enabled)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_onset_at_a_tenth_of_the_swing(sense):
+    onsets = onsets_of(*one_edge(sense))
+    assert onsets == pytest.approx([EDGE_START + ONSET_SHARE * 200e-12], abs=0.5e-12)
+
+
+@pytest.mark.parametrize("pair", ["vgs", "vds", "vgd"])
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("after, settled", [(90e-12, 1.0), (110e-12, 2.0)])
+def test_spike_masked_only_within_100_ps_of_an_onset(pair, sense, after, settled):
+    time, pad, enabled = one_edge(sense)
+    onsets = onsets_of(time, pad, enabled)
+    table = {"time": time, "g": np.full(time.size, 1.0), "s": np.zeros(time.size), "d": np.full(time.size, 0.5)}
+    spike = np.argmin(np.abs(time - (EDGE_START + ONSET_SHARE * 200e-12 + after)))
+    gate, source, drain = PAIR_LEVELS[pair][0]
+    table["g"][spike], table["s"][spike], table["d"][spike] = gate, source, drain
+    device = [Device("M", "g", "s", "d")]
+    begin = 0.1e-9
+    assert worst_stress(table, device, time >= begin).value == pytest.approx(2.0)
+    worst = worst_stress(table, device, settled_mask(time, onsets, begin))
+    assert worst.value == pytest.approx(settled)
+    if settled == 2.0:
+        assert worst.pair == pair
+
+
+@pytest.mark.parametrize("level", [EDGE_LOW + ONSET_SHARE * (EDGE_HIGH - EDGE_LOW),
+                                   EDGE_HIGH - ONSET_SHARE * (EDGE_HIGH - EDGE_LOW)])
+def test_chattering_pad_gives_no_onset_and_a_stuck_stress_stays(level):
+    time = np.arange(2000) * 10e-12
+    pad = level + 5e-3 * np.where(np.arange(2000) % 2 == 0, 1, -1)
+    onsets = onsets_of(time, pad, np.ones(2000, bool))
+    assert onsets.size == 0
+    table = {"time": time, "g": np.full(2000, 2.05), "s": np.zeros(2000), "d": np.full(2000, 1.0)}
+    settled = worst_stress(table, [Device("M", "g", "s", "d")], settled_mask(time, onsets, 1e-9))
+    assert settled.value == pytest.approx(2.05)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("drive_until", [0.3e-9, 0.6e-9])
+def test_edge_without_drv_en_to_its_end_gives_no_onset(sense, drive_until):
+    assert onsets_of(*one_edge(sense, drive_until=drive_until)).size == 0
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("ramp, count", [(450e-12, 1), (550e-12, 0)])
+def test_edge_must_complete_within_one_ui(sense, ramp, count):
+    # The pad crosses from 10% to 90% of its swing in 0.8 of the ramp
+    assert onsets_of(*one_edge(sense, ramp=ramp)).size == count
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_edge_that_stops_short_gives_no_onset(sense):
+    assert onsets_of(*one_edge(sense, top=0.85)).size == 0
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_glitch_across_the_threshold_before_an_edge_counts_once(sense):
+    time, pad, enabled = one_edge(sense)
+    step = (EDGE_HIGH - EDGE_LOW) * 0.15 * sense
+    glitch = (time > EDGE_START - 150e-12) & (time < EDGE_START - 120e-12)
+    pad[glitch] += step
+    assert onsets_of(time, pad, enabled) == pytest.approx([EDGE_START + ONSET_SHARE * 200e-12], abs=0.5e-12)
+
+
+def test_masked_time_counts_overlapping_windows_once():
+    onsets = np.array([1.0e-9, 1.05e-9, 1.3e-9])
+    assert masked_time(onsets, 0, 2e-9) == pytest.approx(250e-12)
+    assert masked_time(onsets, 1.02e-9, 1.35e-9) == pytest.approx(180e-12)
+
+
+def test_masked_share_limit_of_prbs7_at_2g5():
+    assert masked_share_limit(UI) == pytest.approx(64 / 127 * 0.25)
+
+
+# PAD AND JUNCTION
+
+def pad_table(events, begin_dip=None):
     time = np.linspace(0, 1e-9, 11)
-    zero = np.zeros_like(time)
-    table = {"time": time, "g1": zero + first, "s1": zero, "d1": zero,
-             "g2": zero, "s2": zero, "d2": zero + second}
-    return table, [Device("MA", "g1", "s1", "d1"), Device("MB", "g2", "s2", "d2")]
+    pad = np.full(11, 1.0)
+    for index, value in events:
+        pad[index] = value
+    if begin_dip is not None:
+        pad[1] = begin_dip
+    return {"time": time, "pad": pad, "vddh": np.full(11, 3.6), "vj": pad}
 
 
-@pytest.mark.parametrize("first, second, device, pair", [(2.0, 1.5, "MA", "vgs"), (1.5, 2.0, "MB", "vds")])
-def test_worst_stress_in_both_orders(first, second, device, pair):
-    table, devices = stress_table(first, second)
-    worst = worst_stress(table, devices, np.ones(11, bool))
-    assert worst.value == pytest.approx(max(first, second))
-    assert worst.device == device
-    assert worst.pair in (pair, "vgd")
+@pytest.mark.parametrize("below, above, expected", [(-0.02, 3.61, -0.02), (-0.01, 3.62, -0.02)])
+@pytest.mark.parametrize("below_first", [True, False])
+def test_pad_margin_below_ground_or_above_vddh(below, above, expected, below_first):
+    events = [(4, below), (8, above)] if below_first else [(4, above), (8, below)]
+    assert pad_margin(pad_table(events), 0) == pytest.approx(expected)
 
 
-def test_settled_stress_skips_only_100_ps_after_an_onset():
-    time = np.arange(0, 2e-9, 10e-12)
-    pad = np.where(time < 0.5e-9, 3.6, 0.0)
-    pad = np.interp(time, [0, 0.5e-9, 0.55e-9, 2e-9], [3.6, 3.6, 0.0, 0.0])
-    onsets = edge_onsets(time, pad, 0.0, 3.6)
-    assert len(onsets) == 1
-    assert onsets[0] == pytest.approx(0.5e-9 + 0.05e-9 * 0.1, abs=11e-12)
-    gate = np.where((time > 0.52e-9) & (time < 0.58e-9), 2.5, 1.0)
-    gate[np.argmin(np.abs(time - 1.5e-9))] = 2.0
-    table = {"time": time, "g": gate, "s": np.zeros_like(time), "d": np.zeros_like(time)}
-    settled = worst_stress(table, [Device("M", "g", "s", "d")], settled_mask(time, onsets, 0))
-    peak = worst_stress(table, [Device("M", "g", "s", "d")], time >= 0)
-    assert peak.value == pytest.approx(2.5)
-    assert settled.value == pytest.approx(2.0)
+@pytest.mark.parametrize("first, second", [(-0.02, -0.01), (-0.01, -0.02)])
+def test_junction_minimum_in_both_orders(first, second):
+    table = pad_table([(4, first), (8, second)])
+    assert junction_min(table, 0) == pytest.approx(-0.02)
 
 
-@pytest.mark.parametrize("pad_value, expected", [(-0.01, -0.01), (3.61, -0.01)])
-def test_pad_margin_below_ground_or_above_vddh(pad_value, expected):
-    time = np.linspace(0, 1e-9, 5)
-    pad = np.array([1.0, pad_value, 1.0, 1.0, 1.0])
-    table = {"time": time, "pad": pad, "vddh": np.full(5, 3.6), "vj": pad}
-    assert pad_margin(table, 0) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("dip_at", [1, 3])
-def test_junction_minimum_anywhere(dip_at):
-    time = np.linspace(0, 1e-9, 5)
-    vj = np.full(5, 1.0)
-    vj[dip_at] = -0.02
-    assert junction_min({"time": time, "vj": vj}, 0) == pytest.approx(-0.02)
+def test_pad_and_junction_ignore_time_before_their_start():
+    table = pad_table([(6, -0.01)], begin_dip=-0.3)
+    begin = table["time"][3]
+    assert pad_margin(table, begin) == pytest.approx(-0.01)
+    assert junction_min(table, begin) == pytest.approx(-0.01)
 
 
 # WAKE-UP
 
-def wake_table(vl_settle_time, vl_after_ready=None):
+def wake_table(vl_settle_time, offset=0.0, offset_from=85e-9, offset_to=92e-9):
     time = np.arange(0, 200e-9, 0.1e-9)
     en = np.where(time >= 10e-9, 1.8, 0.0)
     ready = np.where(time >= 90e-9, 1.8, 0.0)
     din = np.where(time >= 130e-9, 1.8, 0.0)
     vl = np.interp(time, [0, 10e-9, vl_settle_time, 200e-9], [0.0, 0.0, 0.75, 0.75])
-    if vl_after_ready is not None:
-        vl = np.where((time > 95e-9) & (time < 97e-9), vl_after_ready, vl)
+    vl = np.where((time > offset_from) & (time < offset_to), vl + offset, vl)
     return {"time": time, "en": en, "ready": ready, "din": din, "vl": vl}
 
 
 def test_wake_is_ready_when_vl_settles_first():
     wake = wake_time(wake_table(60e-9), 1.8)
     assert wake.ns == pytest.approx(80, abs=0.2)
+    assert wake.vl_final == pytest.approx(0.75)
 
 
 def test_wake_refused_when_vl_settles_after_ready():
@@ -219,6 +389,155 @@ def test_wake_refused_when_vl_settles_after_ready():
         wake_time(wake_table(99e-9), 1.8)
 
 
-def test_wake_refused_when_vl_leaves_the_band_after_ready():
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset_from, offset_to", [(85e-9, 92e-9), (95e-9, 97e-9)])
+def test_vl_15_mv_off_is_in_band_and_25_mv_is_not(sign, offset_from, offset_to):
+    wake = wake_time(wake_table(60e-9, sign * 15e-3, offset_from, offset_to), 1.8)
+    assert wake.ns == pytest.approx(80, abs=0.2)
     with pytest.raises(MeasurementError, match="not settled at READY"):
-        wake_time(wake_table(60e-9, vl_after_ready=0.70), 1.8)
+        wake_time(wake_table(60e-9, sign * 25e-3, offset_from, offset_to), 1.8)
+
+
+# BURST RUN THROUGH POST
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def planted_burst():
+    """A synthetic burst with an M2 gate dip inside an edge window, M3 drain dips
+    90 ps and 110 ps after rising onsets, and a pad dip before stress_from."""
+    columns, record, rising, falling = burst_run()
+    onset = ONSET_SHARE * 80e-12
+    first, second, third = rising[10], rising[20], rising[30]
+    set_pulse(columns, "pc", first + 84e-12, first + 96e-12, 1.16)
+    set_pulse(columns, "xn", second + onset + 108e-12, second + onset + 112e-12, 3.55 - 1.93)
+    set_pulse(columns, "xn", third + onset + 88e-12, third + onset + 92e-12, 3.55 - 2.05)
+    set_pulse(columns, "pad", 1.0e-9, 1.04e-9, -0.3)
+    set_pulse(columns, "vj", 1.0e-9, 1.04e-9, -0.3)
+    return columns, record, rising, falling
+
+
+def run_post(folder, capsys):
+    status = post_main(["post.py", "burst", str(folder)])
+    return status, capsys.readouterr().out
+
+
+def test_burst_figures_through_post(tmp_path, capsys):
+    columns, record, rising, falling = planted_burst()
+    write_run(tmp_path, columns, record)
+    status, out = run_post(tmp_path, capsys)
+    assert status == 0, out
+    printed = figures(out)
+    assert printed["wake_ns"] == pytest.approx(40, abs=0.1)
+    assert printed["vl_final_v"] == pytest.approx(0.2, abs=1e-3)
+    assert printed["bit_errors"] == 0
+    assert printed["burst_swing_vpp"] == pytest.approx(3.35, rel=0.005)
+    assert printed["stress_peak_v"] == pytest.approx(2.44, abs=1e-3)
+    assert "stress peak at M2 vgs" in out
+    assert printed["stress_settled_v"] == pytest.approx(1.93, abs=1e-3)
+    assert "stress settled worst at M3 vds" in out
+    assert printed["pad_margin_v"] == pytest.approx(0.05, abs=1e-4)
+    assert printed["junction_min_v"] == pytest.approx(0.2, abs=1e-4)
+    assert printed["edges"] == rising.size + falling.size
+    driven = columns["time"][-1] - 10e-9 - 41e-9
+    share = 100 * (rising.size + falling.size) * 100e-12 / driven
+    assert printed["stress_masked_pct"] == pytest.approx(share, rel=0.01)
+    assert "measurement failed" not in out
+
+
+def test_burst_chattering_pad_hides_no_stuck_stress(tmp_path, capsys):
+    columns, record, rising, falling = burst_run()
+    quiet = (columns["time"] > 42e-9) & (columns["time"] < 66e-9)
+    threshold = 3.55 - ONSET_SHARE * 3.35
+    columns["pad"][quiet] = threshold + 5e-3 * np.where(np.arange(quiet.sum()) % 2 == 0, 1, -1)
+    columns["gp"][quiet] = 3.6 - 2.05
+    write_run(tmp_path, columns, record)
+    status, out = run_post(tmp_path, capsys)
+    assert status == 0, out
+    printed = figures(out)
+    assert printed["stress_settled_v"] == pytest.approx(2.05, abs=1e-3)
+    assert printed["edges"] == rising.size + falling.size
+
+
+def test_burst_settled_figure_refused_when_edges_mask_too_much(tmp_path, capsys):
+    # A 1010 pattern makes an edge every UI, twice the density of PRBS7
+    columns, record, _, _ = burst_run(bits=np.arange(400) % 2)
+    write_run(tmp_path, columns, record)
+    status, out = run_post(tmp_path, capsys)
+    printed = figures(out)
+    assert printed["stress_masked_pct"] > 100 * masked_share_limit(UI)
+    assert "stress_settled_v" not in printed
+    assert "measurement failed, stress_settled" in out
+    assert "stress_peak_v" in printed
+
+
+def test_burst_refuses_a_device_whose_nets_are_not_written(tmp_path):
+    columns, record, _, _ = burst_run()
+    write_run(tmp_path, columns, record)
+    devices = OUTPUT_STAGE + (Device("MT0", gate="tp0", source="vddh", drain="yp"),)
+    with pytest.raises(MeasurementError, match=r"MT0 \(tp0\)"):
+        burst(tmp_path, devices)
+
+
+def test_burst_refuses_a_device_listed_twice(tmp_path):
+    columns, record, _, _ = burst_run()
+    write_run(tmp_path, columns, record)
+    with pytest.raises(MeasurementError, match="listed twice"):
+        burst(tmp_path, OUTPUT_STAGE + OUTPUT_STAGE[:1])
+
+
+@pytest.mark.parametrize("column", ["drv_en", "pc", "vj"])
+def test_burst_without_a_column_fails(tmp_path, capsys, column):
+    columns, record, _, _ = burst_run()
+    del columns[column]
+    write_run(tmp_path, columns, record)
+    status, out = run_post(tmp_path, capsys)
+    assert status == 1
+    assert "measurement failed" in out and column in out
+
+
+@pytest.mark.parametrize("key", ["stress_from", "vdd", "n_bits"])
+def test_burst_without_a_record_key_fails(tmp_path, capsys, key):
+    columns, record, _, _ = burst_run()
+    del record[key]
+    write_run(tmp_path, columns, record)
+    status, out = run_post(tmp_path, capsys)
+    assert status == 1
+    assert f"missing keys ['{key}']" in out
+
+
+def test_burst_truncated_run_fails(tmp_path, capsys):
+    columns, record, _, _ = burst_run()
+    keep = columns["time"] < 100e-9
+    write_run(tmp_path, {name: values[keep] for name, values in columns.items()}, record)
+    status, out = run_post(tmp_path, capsys)
+    assert status == 1
+    assert "before the run's end" in out
+
+
+def test_post_without_a_run_folder_fails(tmp_path, capsys):
+    assert post_main(["post.py", "burst", str(tmp_path / "absent")]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+# EYE DIAGRAM
+
+def test_plot_draws_the_burst_eye(tmp_path):
+    columns, record, _, _ = burst_run()
+    write_run(tmp_path, columns, record)
+    output = tmp_path / "eye.png"
+    assert plot.main(["plot.py", str(tmp_path), str(output), "synthetic burst"]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_fails_clearly_without_matplotlib(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    assert plot.main(["plot.py", str(tmp_path), str(tmp_path / "eye.png"), "title"]) == 1
+    assert "matplotlib is not installed" in capsys.readouterr().err
+
+
+def test_plot_of_a_missing_run_fails(tmp_path, capsys):
+    assert plot.main(["plot.py", str(tmp_path / "absent"), str(tmp_path / "eye.png"), "title"]) == 1
+    assert "plot failed" in capsys.readouterr().err

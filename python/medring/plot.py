@@ -9,28 +9,42 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from medring.eye import BAND, POINTS_PER_UI, fold, measure_eye  # noqa: E402
 from medring.wake import first_data_edge  # noqa: E402
-from medring.waveform import read_record, read_table  # noqa: E402
+from medring.waveform import MeasurementError, read_record, read_table  # noqa: E402
 
 
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
-    folder, output, title = Path(argv[1]), Path(argv[2]), argv[3]
+    try:
+        import matplotlib
+    except ImportError:
+        print("plot failed, matplotlib is not installed (python3 -m pip install matplotlib)", file=sys.stderr)
+        return 1
+    matplotlib.use("Agg")
+    try:
+        draw(Path(argv[1]), Path(argv[2]), argv[3])
+    except MeasurementError as error:
+        print(f"plot failed, {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def draw(folder, output, title):
+    import matplotlib.pyplot as plt
+
     meta = read_record(folder / "meta.txt", ["t_stop", "ui"])
     ui = meta["ui"]
     if "n_bits" in meta:
+        meta = read_record(folder / "meta.txt", ["t_stop", "ui", "n_bits", "vdd"])
         table = read_table(folder / "wave.dat", ["vj", "din", "en", "ready"], t_stop=meta["t_stop"])
         t_start, n_ui = first_data_edge(table, meta["vdd"]), int(meta["n_bits"])
     else:
+        meta = read_record(folder / "meta.txt", ["t_stop", "ui", "t_start", "n_ui"])
         table = read_table(folder / "wave.dat", ["vj", "din"], t_stop=meta["t_stop"])
         t_start, n_ui = meta["t_start"], int(meta["n_ui"])
 
@@ -53,7 +67,7 @@ def main(argv):
     axes.set_xlim(0, 2)
     figure.tight_layout()
     figure.savefig(output)
-    return 0
+    plt.close(figure)
 
 
 if __name__ == "__main__":

@@ -13,13 +13,15 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from medring.eye import bit_errors, measure_eye  # noqa: E402
-from medring.stress import (Device, edge_onsets, junction_min, pad_margin,  # noqa: E402
+from medring.stress import (Device, device_nets, driven_time, edge_onsets,  # noqa: E402
+                            junction_min, masked_share_limit, masked_time, pad_margin,
                             settled_mask, worst_stress)
 from medring.wake import first_data_edge, wake_time  # noqa: E402
-from medring.waveform import MeasurementError, read_record, read_table  # noqa: E402
+from medring.waveform import MeasurementError, read_columns, read_record, read_table  # noqa: E402
 
 # OUTPUT-STAGE DEVICES
-# Nets as the burst deck names its columns.
+# Nets as the burst deck names its columns in wave.dat. A device whose nets
+# are not all written there is refused, never skipped.
 OUTPUT_STAGE = (
     Device("M1", gate="gp", source="vddh", drain="yp"),
     Device("M2", gate="pc", source="yp", drain="pad"),
@@ -48,23 +50,24 @@ def prbs(folder):
     print_figure("latency_ui", lag)
 
 
-def burst(folder):
+def burst(folder, devices=OUTPUT_STAGE):
     meta = read_record(folder / "meta.txt", ["t_stop", "ui", "n_bits", "stress_from", "vdd"])
-    nodes = sorted({net for device in OUTPUT_STAGE for net in (device.gate, device.source, device.drain)})
-    columns = sorted(set(nodes) | {"en", "ready", "vl", "pad", "vj", "din", "vddh"})
-    table = read_table(folder / "wave.dat", columns, t_stop=meta["t_stop"])
-    time, ui = table["time"], meta["ui"]
+    wave = folder / "wave.dat"
+    nets = device_nets(devices, read_columns(wave))
+    columns = sorted(set(nets) | {"en", "ready", "drv_en", "vl", "pad", "vj", "din", "vddh"})
+    table = read_table(wave, columns, t_stop=meta["t_stop"])
+    time, ui, vdd = table["time"], meta["ui"], meta["vdd"]
 
     failures = []
     try:
-        wake = wake_time(table, meta["vdd"])
+        wake = wake_time(table, vdd)
         print_figure("wake_ns", wake.ns)
         print_figure("ready_ns", (wake.ready_time - wake.en_time) * 1e9)
         print_figure("vl_final_v", wake.vl_final)
     except MeasurementError as error:
         failures.append(f"wake: {error}")
 
-    data_time = first_data_edge(table, meta["vdd"])
+    data_time = first_data_edge(table, vdd)
     n_bits = int(meta["n_bits"])
     eye = measure_eye(time, table["vj"], data_time, n_bits, ui)
     errors, lag = bit_errors(eye, time, table["din"], ui)
@@ -73,16 +76,31 @@ def burst(folder):
     print_figure("burst_swing_vpp", eye.swing)
     print_figure("burst_eye_width_ui", eye.width_ui)
 
+    # STRESS
     window = (time >= data_time) & (time <= data_time + n_bits * ui)
     low, high = (float(value) for value in np.percentile(table["pad"][window], [1, 99]))
-    onsets = edge_onsets(time, table["pad"], low, high)
+    enabled = table["drv_en"] > vdd / 2
+    onsets = edge_onsets(time, table["pad"], low, high, ui, enabled)
     begin = meta["stress_from"]
-    peak = worst_stress(table, OUTPUT_STAGE, time >= begin)
-    settled = worst_stress(table, OUTPUT_STAGE, settled_mask(time, onsets, begin))
+    peak = worst_stress(table, devices, time >= begin)
     print_figure("stress_peak_v", peak.value)
     print(f"stress peak at {peak.device} {peak.pair} {peak.time * 1e9:.3f} ns")
-    print_figure("stress_settled_v", settled.value)
-    print(f"stress settled worst at {settled.device} {settled.pair} {settled.time * 1e9:.3f} ns")
+
+    # The settled figure is refused when the edge windows cover more of the
+    # driven time than PRBS7 edges can (12.6% at 2.5 Gb/s), because spurious
+    # onsets would then hide stress.
+    driven = driven_time(time, enabled, begin)
+    if driven <= 0:
+        raise MeasurementError("DRV_EN is never high after stress_from")
+    share, limit = masked_time(onsets, begin, time[-1]) / driven, masked_share_limit(ui)
+    print_figure("stress_masked_pct", 100 * share)
+    if share > limit:
+        failures.append(f"stress_settled: edge windows cover {100 * share:.3g}% of the driven time, "
+                        f"more than the {100 * limit:.3g}% that PRBS7 data can")
+    else:
+        settled = worst_stress(table, devices, settled_mask(time, onsets, begin))
+        print_figure("stress_settled_v", settled.value)
+        print(f"stress settled worst at {settled.device} {settled.pair} {settled.time * 1e9:.3f} ns")
     print_figure("pad_margin_v", pad_margin(table, begin))
     print_figure("junction_min_v", junction_min(table, begin))
     print_figure("edges", len(onsets))

@@ -8,6 +8,7 @@ from medring.waveform import MeasurementError
 
 SETTLE_AFTER_EDGE = 100e-12
 EDGE_SHARE = 0.1  # an edge starts when the pad leaves its level by this share of the swing
+PRBS7_EDGE_DENSITY = 64 / 127  # transitions per bit over one period
 
 
 @dataclass(frozen=True)
@@ -16,6 +17,10 @@ class Device:
     gate: str
     source: str
     drain: str
+
+    @property
+    def nets(self):
+        return (self.gate, self.source, self.drain)
 
 
 @dataclass
@@ -26,9 +31,24 @@ class Worst:
     time: float
 
 
+def device_nets(devices, columns):
+    """Every net that the devices need, refusing a repeated name or a net absent from columns."""
+    names = [device.name for device in devices]
+    if not names:
+        raise MeasurementError("no device to judge stress on")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"devices listed twice: {repeated}")
+    absent = [f"{device.name} ({', '.join(net for net in device.nets if net not in columns)})"
+              for device in devices if any(net not in columns for net in device.nets)]
+    if absent:
+        raise MeasurementError(f"the waveform lacks the nets of {', '.join(absent)}")
+    return sorted({net for device in devices for net in device.nets})
+
+
 def terminal_voltages(table, device):
     """|VGS|, |VDS| and |VGD| of one device against time."""
-    gate, source, drain = (table[device.gate], table[device.source], table[device.drain])
+    gate, source, drain = (table[net] for net in device.nets)
     return {
         "vgs": np.abs(gate - source),
         "vds": np.abs(drain - source),
@@ -38,6 +58,7 @@ def terminal_voltages(table, device):
 
 def worst_stress(table, devices, mask):
     """The largest terminal voltage over the devices, at the times where mask is true."""
+    device_nets(devices, table)
     if not mask.any():
         raise MeasurementError("no time left to judge stress")
     worst = None
@@ -49,20 +70,56 @@ def worst_stress(table, devices, mask):
     return worst
 
 
-def edge_onsets(time, pad, low, high):
-    """Times at which the pad leaves its settled low or high level by EDGE_SHARE of the swing."""
+# EDGE ONSETS
+
+def crossing_time(time, value, index, level):
+    """Time at which value passes level between samples index and index + 1."""
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_onsets(time, value, start_level, end_level, ui, enabled):
+    """Upward passes of start_level that go on to reach end_level within one UI while enabled."""
+    above = value > start_level
+    ups = np.nonzero(~above[:-1] & above[1:])[0]
+    downs = np.nonzero(above[:-1] & ~above[1:])[0]
+    arrivals = np.nonzero(value >= end_level)[0]
+    onsets = []
+    for index in ups:
+        arrival = np.searchsorted(arrivals, index + 1)
+        if arrival == arrivals.size:
+            continue
+        arrival = arrivals[arrival]
+        # A pass that drops back below start_level first is chatter, not an edge
+        drop = np.searchsorted(downs, index + 1)
+        if drop < downs.size and downs[drop] < arrival:
+            continue
+        onset = crossing_time(time, value, index, start_level)
+        if crossing_time(time, value, arrival - 1, end_level) - onset > ui:
+            continue
+        if not enabled[index:arrival + 1].all():
+            continue
+        onsets.append(onset)
+    return onsets
+
+
+def edge_onsets(time, pad, low, high, ui, enabled):
+    """Times at which the pad leaves its low or high level by EDGE_SHARE of the swing.
+
+    An onset counts only when the pad then reaches the far level, within
+    EDGE_SHARE of it, inside one UI and with the driver enabled throughout,
+    so that a floating or slowly drifting pad masks nothing.
+    """
     swing = high - low
     if swing <= 0:
         raise MeasurementError("the pad has no swing")
-    onsets = []
-    for level, sense in ((low + EDGE_SHARE * swing, 1), (high - EDGE_SHARE * swing, -1)):
-        above = pad > level
-        step = np.nonzero(above[1:] != above[:-1])[0]
-        for index in step:
-            if (sense > 0) == bool(above[index + 1]):
-                onsets.append(time[index])
-    return np.sort(np.array(onsets))
+    margin = EDGE_SHARE * swing
+    rising = rising_onsets(time, pad, low + margin, high - margin, ui, enabled)
+    falling = rising_onsets(time, -pad, -high + margin, -low - margin, ui, enabled)
+    return np.sort(np.array(rising + falling))
 
+
+# SETTLED WINDOW
 
 def settled_mask(time, onsets, begin):
     """True from begin on, except within SETTLE_AFTER_EDGE after each edge onset."""
@@ -72,9 +129,36 @@ def settled_mask(time, onsets, begin):
     return mask
 
 
+def masked_time(onsets, begin, end):
+    """Length of the union of the edge windows inside begin..end."""
+    total, covered_to = 0.0, begin
+    for onset in np.sort(onsets):
+        start, stop = max(onset, covered_to), min(onset + SETTLE_AFTER_EDGE, end)
+        if stop > start:
+            total += stop - start
+            covered_to = stop
+    return total
+
+
+def driven_time(time, enabled, begin):
+    """Time from begin on during which the driver is enabled."""
+    step = np.diff(time)
+    keep = enabled[:-1] & (time[:-1] >= begin)
+    return float(step[keep].sum())
+
+
+def masked_share_limit(ui):
+    """Share of driven time that the edge windows of PRBS7 data cover at the most."""
+    return PRBS7_EDGE_DENSITY * SETTLE_AFTER_EDGE / ui
+
+
+# PAD AND JUNCTION
+
 def pad_margin(table, begin):
     """Least distance of the pad from 0 V and from VDDH."""
     keep = table["time"] >= begin
+    if not keep.any():
+        raise MeasurementError("no time left to judge the pad")
     pad, vddh = table["pad"][keep], table["vddh"][keep]
     return float(min(pad.min(), (vddh - pad).min()))
 
@@ -82,4 +166,6 @@ def pad_margin(table, begin):
 def junction_min(table, begin):
     """Least reverse bias on the ring junction."""
     keep = table["time"] >= begin
+    if not keep.any():
+        raise MeasurementError("no time left to judge the junction")
     return float(table["vj"][keep].min())

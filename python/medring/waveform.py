@@ -9,6 +9,20 @@ class MeasurementError(Exception):
     """A waveform or record that cannot give a figure."""
 
 
+def read_columns(path):
+    """Column names of an ngspice wrdata table, from its header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such waveform file")
+    with path.open() as handle:
+        names = handle.readline().split()
+    if not names or names[0] != "time":
+        raise MeasurementError(f"{path}: first line is not a header starting with time")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: a column name is repeated")
+    return names
+
+
 def read_table(path, columns, t_stop=None):
     """Read an ngspice wrdata table (single scale, vector names) into arrays.
 
@@ -16,15 +30,11 @@ def read_table(path, columns, t_stop=None):
     more than 1 ps early is a truncated run and is refused.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such waveform file")
+    names = read_columns(path)
     lines = path.read_text().splitlines()
     if len(lines) < 3:
         raise MeasurementError(f"{path}: fewer than two samples")
 
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: first line is not a header starting with time")
     missing = [name for name in columns if name not in names]
     if missing:
         raise MeasurementError(f"{path}: missing columns {missing}")

@@ -35,3 +35,89 @@ def write_table(path, columns):
         handle.write(" ".join(names) + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def femtoseconds(times):
+    """Sorted, distinct times on a 1 fs grid, so that the written table keeps time increasing."""
+    return np.unique(np.round(np.asarray(times) * 1e15)) * 1e-15
+
+
+def pwl(grid, times, values):
+    return np.interp(grid, times, values)
+
+
+def burst_run(bits=None, ui=400e-12, ramp=80e-12, latency=500e-12):
+    """Waveforms and record of a burst run of an ideal output stage.
+
+    The pad follows DIN after latency while DRV_EN is high and holds its
+    level otherwise. Every node of the stage moves with the pad's share of
+    its swing, so no terminal pair exceeds DVDD. Returns the columns, the
+    record and the start times of the pad's rising and falling edges.
+    """
+    vdd, vddh, vl_level, pad_high = 1.8, 3.6, 0.2, 3.55
+    en_on, drive_on, ready_on, data_on = 5e-9, 41e-9, 45e-9, 67e-9
+    en_off = data_on + 132 * ui + 1.6e-9
+    drive_off = en_off + 4e-9
+    t_stop = drive_off + 10e-9
+    if bits is None:
+        bits = prbs7(int((t_stop - data_on) / ui) + 1)
+    bits = np.concatenate([[1 - bits[0]], bits])
+
+    # Pad edges that complete while the driver is enabled
+    pad_start = data_on - ui + latency
+    count = 1 + int((drive_off - ui - pad_start) / ui)
+    pad_bits = bits[:count]
+    edge_times, share = nrz(pad_bits, ui, pad_start, 0.0, 1.0, ramp, ramp)
+    changes = [k for k in range(1, count) if pad_bits[k] != pad_bits[k - 1]]
+    rising = np.array([pad_start + k * ui for k in changes if pad_bits[k]])
+    falling = np.array([pad_start + k * ui for k in changes if not pad_bits[k]])
+
+    grid = femtoseconds(np.concatenate([np.arange(0, t_stop + 1e-13, 20e-12), edge_times]))
+    grid = grid[grid <= t_stop]
+    s = pwl(grid, edge_times, share)
+    edge = 30e-12
+    vl = pwl(grid, [0, en_on, en_on + 25e-9, t_stop], [0, 0, vl_level, vl_level])
+    columns = {
+        "time": grid,
+        "en": pwl(grid, [0, en_on, en_on + edge, en_off, en_off + edge, t_stop], [0, 0, vdd, vdd, 0, 0]),
+        "ready": pwl(grid, [0, ready_on, ready_on + edge, drive_off, drive_off + edge, t_stop],
+                     [0, 0, vdd, vdd, 0, 0]),
+        "drv_en": pwl(grid, [0, drive_on, drive_on + edge, drive_off, drive_off + edge, t_stop],
+                      [0, 0, vdd, vdd, 0, 0]),
+        "vl": vl,
+        "din": np.zeros_like(grid),
+        "vddh": np.full_like(grid, vddh),
+        "dvdd": np.full_like(grid, vdd),
+        "gp": vddh - vdd * s,
+        "pc": np.full_like(grid, vdd),
+        "nc": np.full_like(grid, vdd),
+        "gn": vdd - (vdd - vl) * s,
+        "yp": vdd + (vddh - vdd) * s,
+        "xn": vl + (vdd - vl) * s,
+        "pad": vl + (pad_high - vl) * s,
+    }
+    columns["vj"] = columns["pad"].copy()
+    din_times, din = nrz(bits, ui, data_on - ui, 0.0, vdd, edge, edge)
+    columns["din"] = pwl(grid, din_times, din)
+    record = {"t_stop": t_stop, "ui": ui, "n_bits": 127, "stress_from": 2e-9, "vdd": vdd}
+    return columns, record, rising, falling
+
+
+def set_pulse(columns, name, start, stop, level, slope=2e-12):
+    """Hold one column at level from start to stop, with short ramps, on a refined grid."""
+    time = columns["time"]
+    points = np.array([start - slope, start, stop, stop + slope])
+    grid = femtoseconds(np.concatenate([time, points]))
+    for key in columns:
+        if key != "time":
+            columns[key] = np.interp(grid, time, columns[key])
+    columns["time"] = grid
+    inside = (grid >= start) & (grid <= stop)
+    columns[name][inside] = level
+
+
+def write_run(folder, columns, record):
+    write_table(folder / "wave.dat", columns)
+    with open(folder / "meta.txt", "w") as handle:
+        for key, value in record.items():
+            handle.write(f"{key} = {value!r}\n")
