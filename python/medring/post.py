@@ -77,8 +77,9 @@ def burst(folder, devices=OUTPUT_STAGE):
     print_figure("burst_eye_width_ui", eye.width_ui)
 
     # STRESS
-    window = (time >= data_time) & (time <= data_time + n_bits * ui)
-    low, high = (float(value) for value in np.percentile(table["pad"][window], [1, 99]))
+    # Pad levels from an even grid, because the simulator's samples crowd at the edges
+    grid = data_time + np.arange(n_bits * 40) * (ui / 40)
+    low, high = (float(value) for value in np.percentile(np.interp(grid, time, table["pad"]), [1, 99]))
     enabled = table["drv_en"] > vdd / 2
     onsets = edge_onsets(time, table["pad"], low, high, ui, enabled)
     begin = meta["stress_from"]
