@@ -55,6 +55,7 @@ module medring_seq_core (
   localparam int BIAS_CYCLES   = 5;
   localparam int CHARGE_CYCLES = 6;
   localparam int SETTLE_CYCLES = 6;
+  localparam int DRIVE_LEAD    = 2;   // SETTLE cycles with DRV_EN high before READY
 
   typedef enum logic [2:0] {
     STATE_OFF,
@@ -106,9 +107,14 @@ module medring_seq_core (
           count_next = 3'(SETTLE_CYCLES - 1);
         end
 
+      // Once DRV_EN is up, power-down restarts the SETTLE count, so DRV_EN
+      // falls a cycle ahead of the bias and the loop as it does from READY.
       STATE_SETTLE:
         if (!enable_sync) begin
-          state_next = STATE_OFF;
+          if (count < 3'(DRIVE_LEAD))
+            count_next = 3'(SETTLE_CYCLES - 1);
+          else
+            state_next = STATE_OFF;
         end else if (count == '0) begin
           state_next = STATE_READY;
         end
@@ -145,9 +151,10 @@ module medring_seq_core (
       state   <= state_next;
       count   <= count_next;
       BIAS_EN <= state_next != STATE_OFF;
-      LOOP_EN <= state_next != STATE_OFF;
+      LOOP_EN <= state_next != STATE_OFF && state_next != STATE_BIAS;
       PRE_EN  <= state_next == STATE_CHARGE;
-      DRV_EN  <= state_next == STATE_READY;
+      DRV_EN  <= state_next == STATE_READY
+                 || (state_next == STATE_SETTLE && count_next < 3'(DRIVE_LEAD));
       READY   <= state_next == STATE_READY;
     end
 

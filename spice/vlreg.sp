@@ -8,7 +8,9 @@ xloop VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN LOOP_EN VL VL VBN VREFM DVDD 
 .subckt vlreg_loop VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN LOOP_EN VL VSENSE VBN VREFM DVDD VSS
 xdac VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN dacout VREFM DVDD VSS vldac
 xbias BIAS_EN VBN DVDD VSS bias
-xamp VSENSE dacout VBN LOOP_EN gate DVDD VSS opamp
+* The op-amp starts with the bias, so that its clamp holds the shunt gate
+* before keep and dummy currents arrive with LOOP_EN at the end of BIAS.
+xamp VSENSE dacout VBN BIAS_EN gate DVDD VSS opamp
 xshunt gate VL shunt_src VSS shunt
 
 * SHUNT SOURCE STRAP

@@ -221,55 +221,172 @@ C {lab_pin.sym} -20 520 0 0 {name=l63 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 550 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 520 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {parks n1 when unbiased} 40 565 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=MCR
-L=1.2
+C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=MRU
+L=0.5
+W=4
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 380 550 0 0 {name=l66 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 340 520 0 0 {name=l67 sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 380 490 0 0 {name=l68 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 380 520 0 0 {name=l69 sig_type=std_logic lab=DVDD}
+T {replica feed, one PMOS unit, 20 uA} 400 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=MRP
+L=0.15
+W=10
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 490 0 0 {name=l70 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 700 520 0 0 {name=l71 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 740 550 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 520 0 0 {name=l73 sig_type=std_logic lab=VSS}
+T {shunt replica, W/20 at one unit, so vrep is the shunt VGS at the keep current} 760 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 520 0 0 {name=MCT
+L=0.5
+W=24
+nf=6
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 550 0 0 {name=l74 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1060 520 0 0 {name=l75 sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 1100 490 0 0 {name=l76 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 1100 520 0 0 {name=l77 sig_type=std_logic lab=DVDD}
+T {clamp tail, 6 units, 120 uA, twice the input tail so that OUT settles at vrep} 1120 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 520 0 0 {name=MCA
+L=0.5
+W=16
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 550 0 0 {name=l82 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 1780 520 0 0 {name=l83 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1820 490 0 0 {name=l84 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1820 520 0 0 {name=l85 sig_type=std_logic lab=DVDD}
+T {clamp pair, senses OUT, lvt for headroom at ss_cold} 1840 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 520 0 0 {name=MCB
+L=0.5
+W=16
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 550 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 520 0 0 {name=l87 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2180 490 0 0 {name=l88 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 2180 520 0 0 {name=l89 sig_type=std_logic lab=DVDD}
+T {clamp pair, reference side at vrep} 2200 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 520 0 0 {name=MCM
+L=0.5
+W=8
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 490 0 0 {name=l90 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 2500 520 0 0 {name=l91 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 2540 550 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 520 0 0 {name=l93 sig_type=std_logic lab=VSS}
+T {clamp mirror, lvt to leave MCA in saturation} 2560 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MCN
+L=0.5
+W=8
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 750 0 0 {name=l94 sig_type=std_logic lab=cn}
+C {lab_pin.sym} -20 780 0 0 {name=l95 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 20 810 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 780 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {clamp mirror, pulls n1 down while OUT is below vrep} 40 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 780 0 0 {name=MS
+L=0.5
+W=12
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 380 750 0 0 {name=l98 sig_type=std_logic lab=clamp_on}
+C {lab_pin.sym} 340 780 0 0 {name=l99 sig_type=std_logic lab=n1a}
+C {lab_pin.sym} 380 810 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 780 0 0 {name=l101 sig_type=std_logic lab=VSS}
+T {copy of M1 at 1/2, 15 uA in regulation} 400 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 780 0 0 {name=MSR
+L=0.5
 W=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 380 550 0 0 {name=l66 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 340 520 0 0 {name=l67 sig_type=std_logic lab=vpo}
-C {lab_pin.sym} 380 490 0 0 {name=l68 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 380 520 0 0 {name=l69 sig_type=std_logic lab=DVDD}
-T {clamp reference, about 2 uA} 400 565 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=MRC
+C {lab_pin.sym} 740 810 0 0 {name=l102 sig_type=std_logic lab=clamp_on}
+C {lab_pin.sym} 700 780 0 0 {name=l103 sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 740 750 0 0 {name=l104 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 740 780 0 0 {name=l105 sig_type=std_logic lab=DVDD}
+T {sense reference, about 5 uA, so the clamp is on while M1 carries under 10 uA} 760 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MSOFF
 L=0.15
-W=2
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 740 490 0 0 {name=l70 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 700 520 0 0 {name=l71 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 740 550 0 0 {name=l72 sig_type=std_logic lab=vth}
-C {lab_pin.sym} 740 520 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {sets the clamp about 0.3 V below n1, MCL leaks 1 uA at most} 760 565 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 520 0 0 {name=MRS
-L=0.5
-W=1.5
+C {lab_pin.sym} 1820 750 0 0 {name=l114 sig_type=std_logic lab=clamp_on}
+C {lab_pin.sym} 1780 780 0 0 {name=l115 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1820 810 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 780 0 0 {name=l117 sig_type=std_logic lab=VSS}
+T {parks the sense node when unbiased} 1840 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 780 0 0 {name=MBA
+L=1
+W=2
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 490 0 0 {name=l74 sig_type=std_logic lab=vth}
-C {lab_pin.sym} 1060 520 0 0 {name=l75 sig_type=std_logic lab=vth}
-C {lab_pin.sym} 1100 550 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1100 520 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {replica of the n1 level, at the density of M3} 1120 565 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=MCL
+C {lab_pin.sym} 2180 810 0 0 {name=l118 sig_type=std_logic lab=n1a}
+C {lab_pin.sym} 2140 780 0 0 {name=l119 sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 2180 750 0 0 {name=l120 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 2180 780 0 0 {name=l121 sig_type=std_logic lab=DVDD}
+T {bleed, about 1 uA, keeps n1a up while M1 is off, for a fast hand-over} 2200 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 780 0 0 {name=MBB
+L=1
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 810 0 0 {name=l122 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2500 780 0 0 {name=l123 sig_type=std_logic lab=vpo}
+C {lab_pin.sym} 2540 750 0 0 {name=l124 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 2540 780 0 0 {name=l125 sig_type=std_logic lab=DVDD}
+T {bleed, matches MBA so that n1 sees no offset} 2560 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=MCE
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 490 0 0 {name=l78 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1420 520 0 0 {name=l79 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 1460 550 0 0 {name=l80 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1420 520 0 0 {name=l79 sig_type=std_logic lab=clamp_on}
+C {lab_pin.sym} 1460 550 0 0 {name=l80 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1460 520 0 0 {name=l81 sig_type=std_logic lab=VSS}
-T {output clamp, passes the tail current from n1 to OUT} 1480 565 0 0 0.15 0.15 {}
+T {clamp enable, in the mirror drain so the mirror keeps its ratio, and the pair and its tail never switch} 1480 565 0 0 0.15 0.15 {}

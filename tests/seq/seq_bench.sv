@@ -16,7 +16,7 @@ module seq_bench;
   int      captures = 0;
   int      bias_rises = 0;
   realtime pulse_widths[5] = '{1.0, 3.0, 6.0, 8.5, 10.0};
-  realtime enable_time, bias_up, pre_up, pre_down, ready_up, ready_down, drive_down, bias_down;
+  realtime enable_time, bias_up, loop_up, loop_down, pre_up, pre_down, drive_up, ready_up, ready_down, drive_down, bias_down;
 
   medring_seq dut (.*);
 
@@ -29,10 +29,13 @@ module seq_bench;
   always @(posedge BIAS_EN) bias_rises++;
   always @(posedge dut.core.enable_meta) captures++;
   always @(negedge BIAS_EN) bias_down = $realtime;
+  always @(posedge LOOP_EN) loop_up = $realtime;
+  always @(negedge LOOP_EN) loop_down = $realtime;
   always @(posedge PRE_EN) pre_up = $realtime;
   always @(negedge PRE_EN) pre_down = $realtime;
   always @(posedge READY) ready_up = $realtime;
   always @(negedge READY) ready_down = $realtime;
+  always @(posedge DRV_EN) drive_up = $realtime;
   always @(negedge DRV_EN) drive_down = $realtime;
 
   task automatic check(input bit ok, input string what);
@@ -87,6 +90,8 @@ module seq_bench;
     check(pre_up - bias_up == 20.0, "BIAS lasts 5 cycles");
     check(pre_down - pre_up == 24.0, "CHARGE lasts 6 cycles");
     check(ready_up - pre_down == 24.0, "SETTLE lasts 6 cycles");
+    check(loop_up == pre_up, "LOOP_EN rises at the end of BIAS");
+    check(ready_up - drive_up == 8.0, "DRV_EN leads READY by 2 cycles");
     check(DRV_EN === 1'b1 && LOOP_EN === 1'b1 && BIAS_EN === 1'b1 && PRE_EN === 1'b0, "READY outputs");
 
     // POWER-DOWN
@@ -97,8 +102,31 @@ module seq_bench;
     check_off("after EN low");
     check(ready_down == drive_down, "READY and DRV_EN fall together");
     check(bias_down - ready_down == 4.0, "READY falls one cycle before BIAS_EN");
+    check(loop_down == bias_down, "LOOP_EN falls with BIAS_EN");
     check(bias_down - enable_time <= 16.0, "EN low to OFF within 16 ns");
     check_stopped(40, "after power-down");
+
+    // POWER-DOWN ABOUT THE DRIVE LEAD
+    // EN falls from late SETTLE to just after READY. Once DRV_EN has risen it
+    // must fall a cycle ahead of BIAS_EN, and READY never outlasts DRV_EN.
+    for (int step = 0; step < 8; step++) begin
+      realtime wake_start;
+      EN = 1'b1;
+      wake_start = $realtime;
+      wait (PRE_EN === 1'b1);
+      wait (PRE_EN === 1'b0);
+      #(12.0 + 1.5 * step) EN = 1'b0;
+      wait (BIAS_EN === 1'b0);
+      #0.1;
+      check_off($sformatf("after EN low in step %0d", step));
+      if (drive_up > wake_start) begin
+        check(bias_down - drive_down >= 4.0,
+              $sformatf("DRV_EN falls a cycle before BIAS_EN in step %0d", step));
+        check(ready_up < wake_start || ready_down == drive_down,
+              $sformatf("READY falls with DRV_EN in step %0d", step));
+      end
+      check_stopped(20, $sformatf("after power-down in step %0d", step));
+    end
 
     // SHORT ENABLE PULSES
     // A pulse that the synchroniser catches must be carried to BIAS and back
