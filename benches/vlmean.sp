@@ -115,9 +115,10 @@ xring ring_k j 0 ring
 .control
 set num_threads=1
 save v(vl) v(xcore.xreg.xloop.shunt_src)
-* ngspice caps its time step at the print step, so that is kept at 50 ps
-* and the truncation error sets the step at the edges.
-tran 50p $&tstop
+* ngspice caps its time step at the print step unless a ceiling is given.
+* The data edges are breakpoints, so a 200 ps ceiling only lengthens the
+* steps between them.
+tran 50p $&tstop 0 200p
 
 meas tran vl_avg avg v(vl) from=$&tstart to=$&tend
 let vl_error_mv = abs(vl_avg - 0.05*code)*1e3
