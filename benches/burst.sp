@@ -3,7 +3,7 @@
 .include $ROOT/benches/stimulus.inc
 .include $ROOT/benches/ring.inc
 
-.param code={vl_code}
+.param code={vl_code} weight=0
 .param ui=0.4n tclk=4n
 .param ten=21.3n
 * READY rises about 77 ns after EN; data starts 40 ns after that, 0.1 ns
@@ -31,24 +31,7 @@ ren en_s en 100
 * DATA
 xdata din dpost 0 prbs7 rate=2.5 vhigh={vdd} delay={tdata}
 
-* STATIC PINS THROUGH 100 OHM
-vcode0 code0_s 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code1_s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2_s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 code3_s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-rcode0 code0_s vlcode0 100
-rcode1 code1_s vlcode1 100
-rcode2 code2_s vlcode2 100
-rcode3 code3_s vlcode3 100
-veq eq_s 0 0
-req0 eq_s eqp0 100
-req1 eq_s eqp1 100
-req2 eq_s eqp2 100
-req3 eq_s eqp3 100
-req4 eq_s eqn0 100
-req5 eq_s eqn1 100
-req6 eq_s eqn2 100
-req7 eq_s eqn3 100
+.include $ROOT/benches/pins.inc
 
 xdut clk rst_n en din dpost eqp0 eqp1 eqp2 eqp3 eqn0 eqn1 eqn2 eqn3 vlcode0 vlcode1 vlcode2 vlcode3
 + vref ready ring_k dvdd vddh 0 medring

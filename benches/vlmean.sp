@@ -2,7 +2,7 @@
 .include $ROOT/spice/medring_core.sp
 .include $ROOT/benches/ring.inc
 
-.param code={vl_code}
+.param code={vl_code} weight=0
 .param ui=0.4n tdata=0.5n tdrv=0.1n tstart={tdrv + 40n}
 .param tstop={tstart + 127*ui + 0.2n}
 .csparam code={code}
@@ -71,24 +71,7 @@ vdpost dpost_s 0 pwl(
 rdin din_s din 100
 rdpost dpost_s dpost 100
 
-* STATIC PINS THROUGH 100 OHM
-vcode0 code0_s 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code1_s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2_s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 code3_s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-rcode0 code0_s vlcode0 100
-rcode1 code1_s vlcode1 100
-rcode2 code2_s vlcode2 100
-rcode3 code3_s vlcode3 100
-veq eq_s 0 0
-req0 eq_s eqp0 100
-req1 eq_s eqp1 100
-req2 eq_s eqp2 100
-req3 eq_s eqp3 100
-req4 eq_s eqn0 100
-req5 eq_s eqn1 100
-req6 eq_s eqn2 100
-req7 eq_s eqn3 100
+.include $ROOT/benches/pins.inc
 
 * ENABLES
 * Bias and loop are on in the operating point, so VL starts regulated at its

@@ -25,9 +25,8 @@ covers the finding in this release, and says where that is still missing.
      - Both cascode gates move on every edge. The carrying cascode gets a threshold
        plus overdrive, the cascode that turns off gets one replica threshold so its
        mid-node lands at DVDD.
-     - Rows stress_peak and stress_settled on the burst bench at codes 0 and 15.
-       Single-edge run of outstage and predriver with the pulse onset swept by 20 ps
-       each way, recorded at tt in doc/edge_stress.md.
+     - Rows stress_peak and stress_settled on the burst bench at codes 0 and 15,
+       and the project's edge rows on the single-edge bench (see RV-1 below).
    * - DR-2
      - ss_cold, code 15: the op-amp sits at its low rail while VL is low, VL
        overshoots by 0.24 to 0.9 V after the precharge and cannot settle by READY.
@@ -159,3 +158,215 @@ found five more cases. Each was worked through on the first cut as below.
      - The sequencer bench (seqbench, rows seq_bench and seq_reset) with EN pulses
        of 1 to 10 ns at eight clock phases, in Verilator and Icarus. The test on
        the gate-level netlist is not built yet and stands on the pending list.
+
+Review of the first landing
+---------------------------
+
+After the first cut landed, its netlists, benches, measurement code, sequencer
+and CI were read again, with short single-block simulations at tt (ss_cold and
+ff_hot where stated). The transmit path was rebuilt from these findings. Where
+a row below is still missed, it stands on the pending list with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - tt, rising edges: the PC carry ended on a delay chain about 100 ps after
+       YP reached 3.4 V, so M2 saw 2.44 to 2.69 V, and a 20 ps shift of the
+       pulse moved the stress by about 0.5 V.
+     - serious
+     - The carry is a fixed charge from a kick inverter on the same driver node
+       as GP, clamped by a replica of M2 and ended by the hold and by a
+       clamp from YP (see doc/transmit_scheme.md).
+     - Rows edge_stress_peak and edge_stress_settled on the single-edge bench
+       at every corner, codes 0 and 15, FFE off and on. The sweep of the kick
+       timing by 40 ps each way is not recorded yet and stands on the pending
+       list.
+   * - RV-2
+     - tt, rising edges: the NC landing acted as a second carry (NC 2.77 V,
+       XN 1.96 V) and forward-biased drains on XN.
+     - serious
+     - No landing pulse. The keepers land the mid-nodes, a one-way clamp holds
+       NC at DVDD against the reverse kick, and a high-threshold PMOS limits
+       NC - XN.
+     - Rows edge_stress_peak, edge_carry_stress and edge_well_forward.
+   * - RV-3
+     - tt, code 0: the pad floated in the break-before-make gap and reached
+       -49 mV, and +88 mV on falling edges.
+     - serious
+     - Power-down is the one state, so the pad is never left floating. The
+       device that turns on leads by a few picoseconds, and CFP and CFN stay to
+       cancel the gate and kick feed-through.
+     - Rows pad_range and junction_reverse (burst) and edge_pad_range and
+       edge_junction (single edges).
+   * - RV-4
+     - tt, GP lagged GN by about 40 ps on rising edges; the low shifter had DC
+       pull-downs that the high one lacked.
+     - serious
+     - Both shifters are the same cell fed from identical gates; drivers scaled
+       to their loads.
+     - Row edge_skew at every corner.
+   * - RV-5
+     - tt, code 15, EQN = 15: voltage-driven N legs beat M4, the zero level
+       reached 1.76 V, and VL or DVDD had to source or sink several milliamperes.
+     - serious
+     - Current-defined legs: the weight selects a bias current, one mirror per
+       side sets the leg current, and the twin is mirrored from the N reference
+       at 0.9 of the leg. The N range (2 mA) is what M4 sinks at ss_cold, code
+       15.
+     - Rows ffe_bit_errors and ffe_vl_error on the prbs_ffe bench, and the edge
+       rows at EQP = EQN = 15.
+   * - RV-6
+     - Well junctions on YP and XN were missing from the schematic.
+     - minor
+     - Estimated well diodes from the kit's junction models in the core level.
+     - Every bench of the core.
+   * - RV-7
+     - The start-up bench measured against the bias's own final current, so a
+       dead bias passed.
+     - serious
+     - The final bias current is held to its design range and a consumer's
+       current is timed.
+     - Row bias_startup and the planted fault that cuts the start-up path.
+   * - RV-8
+     - ss_cold, code 15: the op-amp clamp sat far below the shunt's threshold;
+       DRV_EN rose with READY and dumped the pad into VL.
+     - serious
+     - Clamp from a shunt replica, keep current from the end of BIAS, DRV_EN two
+       cycles before READY.
+     - Row wake on the burst bench at every corner, codes 0 and 15.
+   * - RV-9
+     - tt, code 4: a tap shifter converged in the wrong state, because its hold
+       PMOS stopped at DVDD + |Vtp|.
+     - serious
+     - Each shifter's hold is an NMOS to its own low rail, gated by PDD or by
+       PDH from a static shifter.
+     - Row edge_shifters, from the bench's operating point, at every corner.
+   * - RV-10
+     - Mutations of the measurement code (settling window, onset threshold,
+       deleted terms, VL band, pad start time, a mapped net) passed every test.
+     - serious
+     - Cases that catch each mutation, onsets only on complete driven edges, and
+       the masked share printed and bounded.
+     - pytest, and row stress_masked on the burst bench.
+   * - RV-11
+     - ff_hot: the power-down figure added signed supply currents.
+     - minor
+     - The sum of each supply's current magnitude.
+     - Row pd_current. The synthesised sequencer in the pd bench is not built
+       yet and stands on the pending list.
+   * - RV-12
+     - CI took 478 CPU-minutes, 88% of it in vlmean.
+     - serious
+     - KLU in vlmean only, its operating point with the loop on, a shorter
+       lead-in checked against 80 ns, fewer static devices in the DAC tree.
+     - doc/cpu_time.md from the CI run.
+   * - RV-14
+     - The leaf schematics were written by a generator; the single-edge deck used
+       ideal delays and an ideal VL; `make burst` needed an uninstalled package.
+     - serious
+     - Each .sch is its own source; the single-edge bench uses the real core;
+       CI installs matplotlib.
+     - The leaves in xschem/, benches/edge.sp, .ci/run.
+
+Review of the second transmit scheme
+------------------------------------
+
+The scheme of doc/transmit_scheme.md was reviewed before it was built into the
+leaves, by a reviewer who took only the specification, the plan and the note,
+and who ran the scratch netlists of the scheme at tt, ss_cold and ff_hot. Its
+findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - ss_cold: PDH from the static shifter released about 4 ns after PDD, after
+       the drive enable, so the high shifter lost the first edge and M1 and M4
+       conducted together for about 2 ns.
+     - serious
+     - The static shifter's cross-coupled PMOS is long and weak and its output
+       is taken from the pulled-down side through a high-threshold inverter, so
+       PDH releases within about 0.6 ns at ss_cold. The drive enable follows
+       DRV_EN through eight delay stages.
+     - Row edge_hold_release, the gap between PDH releasing and the drive
+       enable, at every corner.
+   * - T-2
+     - Code 0: the carry followed the main gate, so YP and XN moved before the
+       cascode conducted (2.16 V at tt).
+     - serious
+     - Kick inverters of twice the main gate's strength, so the carry is complete
+       as the main device conducts.
+     - Rows edge_stress_peak and edge_stress_settled.
+   * - T-3
+     - ss_cold, code 15: M4 has about 0.35 V of overdrive, and a lone zero did
+       not reach 10% of the swing.
+     - serious
+     - M3 and M4 at 200 um, and a PMOS that holds NC at XN plus about 1.3 V
+       through the edge instead of a fixed time constant.
+     - The fall time printed by the single-edge bench; rows function and
+       swing. The lone zero at ss_cold, code 15 still ends short of 10% and is
+       listed.
+   * - T-4
+     - ss_cold, code 15: MKP took YP to DVDD while the pad was still high,
+       forward-biasing M2's drain by 0.67 V.
+     - moderate
+     - Slower keepers are traded against the landing; the bench prints the
+       largest forward bias of any drain or well.
+     - Row edge_well_forward.
+   * - T-5
+     - tt, DRV_EN falling mid-edge: the hold engaged before the last edge
+       reached GP and GN, leaving both M1 and M4 off and the pad at VDDH +
+       153 mV.
+     - serious
+     - The hold PDD is the NOR of DRV_EN and the drive enable delayed by four
+       stages, so it engages only after the stage has reached the one state,
+       which is also the state the hold forces.
+     - The burst bench drops EN with data running. The sweep of that edge is not
+       recorded yet and stands on the pending list.
+   * - T-6
+     - Code 0: the twin has no headroom (VL near 0 V), so the shunt absorbs
+       almost all of the N-leg current.
+     - moderate
+     - The N range is kept at 2 mA, and the shunt absorbs it at low codes.
+     - Row ffe_vl_error at code 0.
+   * - T-7
+     - ss_cold, code 15: M4 sinks only 2 mA, so a legal N weight could exceed it
+       and the de-emphasis depends strongly on the code.
+     - moderate
+     - N range bounded to 2 mA at EQN = 15. A reference from a replica of M4 is
+       not built.
+     - Rows ffe_bit_errors at codes 0 and 15. The de-emphasis against code and
+       weight is not recorded yet and stands on the pending list.
+   * - T-8
+     - The unsigned skew row passed a 19 ps break-before-make; the overlap
+       charge went into VL.
+     - minor
+     - The single-edge bench prints which gate leads on each edge; the overlap
+       charge is in the VL figures.
+     - Row edge_skew, and rows vl_error and ffe_vl_error.
+   * - T-9
+     - The static shifter's off-side cascode sees 2.2 to 2.3 V between drain
+       and source with no current.
+     - moderate
+     - Not fixed in this release.
+     - Listed on the pending list.
+   * - T-10
+     - The reverse kick pushed PC to 2.26 V and NC to 1.26 V, and the bench left
+       out the devices on PC and NC.
+     - minor
+     - One-way clamps biased one threshold from DVDD; the hold, replica and
+       clamp devices are in their own stress figure.
+     - Row edge_carry_stress.

@@ -6,15 +6,21 @@
 + VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN LOOP_EN PRE_EN DRV_EN RING_K VL DVDD VDDH VSS
 
 * TRANSMIT PATH
-xpre DIN DPOST DRV_EN EQP0 EQP1 EQP2 EQP3 EQN0 EQN1 EQN2 EQN3
-+ GP GPB PC NC GN GNB TP0 TP1 TP2 TP3 TN0 TN1 TN2 TN3 TNB0 TNB1 TNB2 TNB3
-+ VDDH DVDD VSS predriver
+xpre DIN DPOST DRV_EN GP GPB PC NC GN GNB TP TN TNB YP XN VDDH DVDD VSS predriver
 xout GP GPB PC NC GN GNB RING_K YP XN VDDH DVDD VL VSS outstage
-xtap TP0 TP1 TP2 TP3 TNB0 TNB1 TNB2 TNB3 TN0 TN1 TN2 TN3 YP XN DVDD VL VSS ffetap
+xtap TP TN TNB EQP0 EQP1 EQP2 EQP3 EQN0 EQN1 EQN2 EQN3 VBN YP XN VDDH DVDD VL VSS ffetap
 
 * VL SUPPLY
 xreg VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN LOOP_EN VL VBN VREFM DVDD VSS vlreg
 xpre_charge PRE_EN LOOP_EN DRV_EN DIN VBN VREFM VL DVDD VSS precharge
+
+* WELL JUNCTIONS
+* Estimates until the output stage is drawn and extracted. M2 sits in its own
+* n-well on YP over the substrate (about 20 x 20 um, the kit's deep n-well
+* junction model stands for it), and M3 in a p-well on XN inside a deep n-well
+* tied to VDDH (about 15 x 20 um).
+xwell_yp VSS YP sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+xwell_xn XN VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
 
 * WIRE LOADS
 cgp GP DVDD 20f
@@ -25,10 +31,9 @@ cgn GN VSS 20f
 cgnb GNB VSS 10f
 cyp YP VSS 20f
 cxn XN VSS 20f
-ctp0 TP0 DVDD 5f
-ctp1 TP1 DVDD 5f
-ctp2 TP2 DVDD 5f
-ctp3 TP3 DVDD 5f
+ctp TP DVDD 5f
+ctn TN VSS 5f
+ctnb TNB VSS 5f
 cpad RING_K VSS 30f
 cvl VL VSS 50f
 cvbn VBN VSS 20f

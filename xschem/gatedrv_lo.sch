@@ -11,8 +11,8 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=DVDD}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=4
-nf=1
+W=32
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,11 +27,11 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=DVDD}
-T {first stage, small load on the level shifter} 60 40 0 0 0.2 0.2 {}
+T {first stage, the low shifter YB drives about 48 um of gate} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN1
 L=0.15
-W=2
-nf=1
+W=16
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,11 +46,11 @@ C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {first stage, small load on the level shifter} 480 40 0 0 0.2 0.2 {}
+T {half of MP1} 480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MP2
 L=0.15
-W=12
-nf=3
+W=192
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,11 +65,11 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=DVDD}
-T {taper of four} 900 40 0 0 0.2 0.2 {}
+T {GNB stage, also drives the NC kick inverter} 900 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2
 L=0.15
-W=6
-nf=1
+W=96
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,11 +84,11 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {taper of four} 1320 40 0 0 0.2 0.2 {}
+T {half of MP2} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP3
 L=0.15
-W=12
-nf=3
+W=96
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,11 +103,11 @@ C {lab_pin.sym} 1700 30 0 0 {name=l17 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 1700 -30 0 0 {name=l19 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=DVDD}
-T {strong pull-down turns M4 off first} 1740 40 0 0 0.2 0.2 {}
+T {GN pull-up turns M4 on ahead of M1 turning off} 1740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN3
 L=0.15
-W=16
-nf=4
+W=108
+nf=22
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,4 +122,4 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l21 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 2120 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {strong pull-down turns M4 off first} 2160 40 0 0 0.2 0.2 {}
+T {GN pull-down for the 200 um M4 and MKN} 2160 40 0 0 0.2 0.2 {}

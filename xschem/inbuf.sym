@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 360 100 360 {}
-L 4 -100 -10 -100 360 {}
-L 4 100 -10 100 360 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -10 -100 160 {}
+L 4 100 -10 100 160 {}
 L 7 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=DIN dir=in}
 T {DIN} -95 4 0 0 0.15 0.15 {}
@@ -20,30 +20,6 @@ T {DPOST} -95 24 0 0 0.15 0.15 {}
 L 7 -120 50 -100 50 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=DRV_EN dir=in}
 T {DRV_EN} -95 44 0 0 0.15 0.15 {}
-L 7 -120 70 -100 70 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=EQP0 dir=in}
-T {EQP0} -95 64 0 0 0.15 0.15 {}
-L 7 -120 90 -100 90 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=EQP1 dir=in}
-T {EQP1} -95 84 0 0 0.15 0.15 {}
-L 7 -120 110 -100 110 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=EQP2 dir=in}
-T {EQP2} -95 104 0 0 0.15 0.15 {}
-L 7 -120 130 -100 130 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=EQP3 dir=in}
-T {EQP3} -95 124 0 0 0.15 0.15 {}
-L 7 -120 150 -100 150 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=EQN0 dir=in}
-T {EQN0} -95 144 0 0 0.15 0.15 {}
-L 7 -120 170 -100 170 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=EQN1 dir=in}
-T {EQN1} -95 164 0 0 0.15 0.15 {}
-L 7 -120 190 -100 190 {}
-B 5 -122.5 187.5 -117.5 192.5 {name=EQN2 dir=in}
-T {EQN2} -95 184 0 0 0.15 0.15 {}
-L 7 -120 210 -100 210 {}
-B 5 -122.5 207.5 -117.5 212.5 {name=EQN3 dir=in}
-T {EQN3} -95 204 0 0 0.15 0.15 {}
 L 7 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=U dir=out}
 T {U} 95 4 0 1 0.15 0.15 {}
@@ -54,46 +30,16 @@ L 7 100 50 120 50 {}
 B 5 117.5 47.5 122.5 52.5 {name=PDD dir=out}
 T {PDD} 95 44 0 1 0.15 0.15 {}
 L 7 100 70 120 70 {}
-B 5 117.5 67.5 122.5 72.5 {name=TPL0 dir=out}
-T {TPL0} 95 64 0 1 0.15 0.15 {}
+B 5 117.5 67.5 122.5 72.5 {name=TPL dir=out}
+T {TPL} 95 64 0 1 0.15 0.15 {}
 L 7 100 90 120 90 {}
-B 5 117.5 87.5 122.5 92.5 {name=TPL1 dir=out}
-T {TPL1} 95 84 0 1 0.15 0.15 {}
+B 5 117.5 87.5 122.5 92.5 {name=TNL dir=out}
+T {TNL} 95 84 0 1 0.15 0.15 {}
 L 7 100 110 120 110 {}
-B 5 117.5 107.5 122.5 112.5 {name=TPL2 dir=out}
-T {TPL2} 95 104 0 1 0.15 0.15 {}
+B 5 117.5 107.5 122.5 112.5 {name=DVDD dir=inout}
+T {DVDD} 95 104 0 1 0.15 0.15 {}
 L 7 100 130 120 130 {}
-B 5 117.5 127.5 122.5 132.5 {name=TPL3 dir=out}
-T {TPL3} 95 124 0 1 0.15 0.15 {}
-L 7 100 150 120 150 {}
-B 5 117.5 147.5 122.5 152.5 {name=TN0 dir=out}
-T {TN0} 95 144 0 1 0.15 0.15 {}
-L 7 100 170 120 170 {}
-B 5 117.5 167.5 122.5 172.5 {name=TN1 dir=out}
-T {TN1} 95 164 0 1 0.15 0.15 {}
-L 7 100 190 120 190 {}
-B 5 117.5 187.5 122.5 192.5 {name=TN2 dir=out}
-T {TN2} 95 184 0 1 0.15 0.15 {}
-L 7 100 210 120 210 {}
-B 5 117.5 207.5 122.5 212.5 {name=TN3 dir=out}
-T {TN3} 95 204 0 1 0.15 0.15 {}
-L 7 100 230 120 230 {}
-B 5 117.5 227.5 122.5 232.5 {name=TNB0 dir=out}
-T {TNB0} 95 224 0 1 0.15 0.15 {}
-L 7 100 250 120 250 {}
-B 5 117.5 247.5 122.5 252.5 {name=TNB1 dir=out}
-T {TNB1} 95 244 0 1 0.15 0.15 {}
-L 7 100 270 120 270 {}
-B 5 117.5 267.5 122.5 272.5 {name=TNB2 dir=out}
-T {TNB2} 95 264 0 1 0.15 0.15 {}
-L 7 100 290 120 290 {}
-B 5 117.5 287.5 122.5 292.5 {name=TNB3 dir=out}
-T {TNB3} 95 284 0 1 0.15 0.15 {}
-L 7 100 310 120 310 {}
-B 5 117.5 307.5 122.5 312.5 {name=DVDD dir=inout}
-T {DVDD} 95 304 0 1 0.15 0.15 {}
-L 7 100 330 120 330 {}
-B 5 117.5 327.5 122.5 332.5 {name=VSS dir=inout}
-T {VSS} 95 324 0 1 0.15 0.15 {}
-T {@symname} -40 365 0 0 0.2 0.2 {}
+B 5 117.5 127.5 122.5 132.5 {name=VSS dir=inout}
+T {VSS} 95 124 0 1 0.15 0.15 {}
+T {@symname} -40 165 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

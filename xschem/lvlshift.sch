@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=AB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=DVDD}
-T {drives the coupling capacitor and I2} 60 40 0 0 0.2 0.2 {}
+T {input inverter, drives CB and I2} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNI1
 L=0.15
 W=3
@@ -49,7 +49,7 @@ C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {drives the coupling capacitor and I2} 480 40 0 0 0.2 0.2 {}
+T {input inverter, half of MPI1} 480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPI2
 L=0.15
 W=6
@@ -68,7 +68,7 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=DVDD}
-T {drives the coupling capacitor} 900 40 0 0 0.2 0.2 {}
+T {second inverter, drives CA} 900 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MNI2
 L=0.15
 W=3
@@ -87,15 +87,15 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {drives the coupling capacitor} 1320 40 0 0 0.2 0.2 {}
+T {second inverter, half of MPI2} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CA model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 0 {name=l17 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 sig_type=std_logic lab=H}
-T {coupling capacitor, about 4x the latch node} 1740 40 0 0 0.2 0.2 {}
+T {32 fF, about twice the H node with O1} 1740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CB model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l19 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 2100 30 0 0 {name=l20 sig_type=std_logic lab=HB}
-T {coupling capacitor, about 4x the latch node} 2160 40 0 0 0.2 0.2 {}
+T {32 fF, about twice the HB node} 2160 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPL1
 L=0.3
 W=0.42
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=H}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=VHI}
 C {lab_pin.sym} 20 200 0 0 {name=l24 sig_type=std_logic lab=VHI}
-T {weak latch, flipped by the coupling} 60 240 0 0 0.2 0.2 {}
+T {latch pull-up, long so CA can flip it} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MNL1
 L=0.15
 W=0.42
@@ -133,7 +133,7 @@ C {lab_pin.sym} 440 170 0 0 {name=l25 sig_type=std_logic lab=H}
 C {lab_pin.sym} 400 200 0 0 {name=l26 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 440 230 0 0 {name=l27 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 440 200 0 0 {name=l28 sig_type=std_logic lab=VLO}
-T {weak latch} 480 240 0 0 0.2 0.2 {}
+T {latch pull-down, minimum width} 480 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPL2
 L=0.3
 W=0.42
@@ -152,7 +152,7 @@ C {lab_pin.sym} 860 230 0 0 {name=l29 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 820 200 0 0 {name=l30 sig_type=std_logic lab=H}
 C {lab_pin.sym} 860 170 0 0 {name=l31 sig_type=std_logic lab=VHI}
 C {lab_pin.sym} 860 200 0 0 {name=l32 sig_type=std_logic lab=VHI}
-T {weak latch} 900 240 0 0 0.2 0.2 {}
+T {latch pull-up of HB, as MPL1} 900 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MNL2
 L=0.15
 W=0.42
@@ -171,124 +171,10 @@ C {lab_pin.sym} 1280 170 0 0 {name=l33 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 1240 200 0 0 {name=l34 sig_type=std_logic lab=H}
 C {lab_pin.sym} 1280 230 0 0 {name=l35 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1280 200 0 0 {name=l36 sig_type=std_logic lab=VLO}
-T {weak latch} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MNS1
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 170 0 0 {name=l37 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1660 200 0 0 {name=l38 sig_type=std_logic lab=AB}
-C {lab_pin.sym} 1700 230 0 0 {name=l39 sig_type=std_logic lab=VLO}
-C {lab_pin.sym} 1700 200 0 0 {name=l40 sig_type=std_logic lab=VLO}
-T {holds the latch at DC in the low-domain replica, off in the high domain} 1740 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNS2
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 170 0 0 {name=l41 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 2080 200 0 0 {name=l42 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 2120 230 0 0 {name=l43 sig_type=std_logic lab=VLO}
-C {lab_pin.sym} 2120 200 0 0 {name=l44 sig_type=std_logic lab=VLO}
-T {holds the latch at DC in the low-domain replica} 2160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPD3
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 430 0 0 {name=l45 sig_type=std_logic lab=x1}
-C {lab_pin.sym} -20 400 0 0 {name=l46 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=H}
-C {lab_pin.sym} 20 400 0 0 {name=l48 sig_type=std_logic lab=H}
-T {power-down hold, cascode in its own n-well, stops at DVDD plus VT} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MND3
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 370 0 0 {name=l49 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 400 400 0 0 {name=l50 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 440 430 0 0 {name=l51 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 440 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {power-down hold, cascode} 480 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MND1
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 370 0 0 {name=l53 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 820 400 0 0 {name=l54 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 860 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {power-down hold, pulls H below the latch trip point at DC} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=MPD1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 430 0 0 {name=l57 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1240 400 0 0 {name=l58 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1280 370 0 0 {name=l59 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1280 400 0 0 {name=l60 sig_type=std_logic lab=DVDD}
-T {parks n1 at DVDD so MND3 never sees more than DVDD} 1320 440 0 0 0.2 0.2 {}
+T {latch pull-down of HB, as MNL1} 1320 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 400 0 0 {name=MPO1
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,10 +190,10 @@ C {lab_pin.sym} 1700 430 0 0 {name=l61 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 1660 400 0 0 {name=l62 sig_type=std_logic lab=H}
 C {lab_pin.sym} 1700 370 0 0 {name=l63 sig_type=std_logic lab=VHI}
 C {lab_pin.sym} 1700 400 0 0 {name=l64 sig_type=std_logic lab=VHI}
-T {output buffer, light load on H} 1740 440 0 0 0.2 0.2 {}
+T {YB output, drives the first driver stage} 1740 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNO1
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +209,7 @@ C {lab_pin.sym} 2120 370 0 0 {name=l65 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 2080 400 0 0 {name=l66 sig_type=std_logic lab=H}
 C {lab_pin.sym} 2120 430 0 0 {name=l67 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 2120 400 0 0 {name=l68 sig_type=std_logic lab=VLO}
-T {output buffer, light load on H} 2160 440 0 0 0.2 0.2 {}
+T {YB output, half of MPO1} 2160 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPO2
 L=0.15
 W=6
@@ -342,7 +228,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l69 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 600 0 0 {name=l70 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 20 570 0 0 {name=l71 sig_type=std_logic lab=VHI}
 C {lab_pin.sym} 20 600 0 0 {name=l72 sig_type=std_logic lab=VHI}
-T {output buffer} 60 640 0 0 0.2 0.2 {}
+T {Y output, drives a tap switch gate} 60 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=MNO2
 L=0.15
 W=3
@@ -361,4 +247,23 @@ C {lab_pin.sym} 440 570 0 0 {name=l73 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 400 600 0 0 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 440 630 0 0 {name=l75 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 440 600 0 0 {name=l76 sig_type=std_logic lab=VLO}
-T {output buffer} 480 640 0 0 0.2 0.2 {}
+T {Y output, half of MPO2} 480 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=MNH
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 570 0 0 {name=l90 sig_type=std_logic lab=H}
+C {lab_pin.sym} 820 600 0 0 {name=l91 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 860 630 0 0 {name=l92 sig_type=std_logic lab=VLO}
+C {lab_pin.sym} 860 600 0 0 {name=l93 sig_type=std_logic lab=VLO}
+T {power-down hold, takes H to VLO; PD is in this latch's own domain} 900 640 0 0 0.2 0.2 {}

@@ -35,11 +35,11 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=YP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDH}
-T {main pull-up, M1 and M2 under 60 ohm at ss} 60 40 0 0 0.2 0.2 {}
+T {main pull-up, 100 um: about 9 ohm, sets the P de-emphasis per milliampere} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M2
 L=0.15
-W=200
-nf=40
+W=250
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,11 +54,11 @@ C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=RING_K}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=YP}
-T {cascode twice M1 so the edge needs a small carry overdrive} 480 40 0 0 0.2 0.2 {}
+T {cascode, 2.5 times M1 so the rising edge needs about 1.1 V of carry} 480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M3
 L=0.15
-W=100
-nf=20
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,11 +73,11 @@ C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=RING_K}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=XN}
-T {cascode in deep n-well, wider than M4 for a small carry overdrive} 900 40 0 0 0.2 0.2 {}
+T {cascode in a deep-n-well p-well on XN, carries M4 current at code 0 with NC near 2.9 V} 900 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4
 L=0.15
-W=40
-nf=8
+W=200
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,11 +92,11 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {main pull-down, M3 and M4 under 60 ohm at ss} 1320 40 0 0 0.2 0.2 {}
+T {main pull-down, 200 um so code 15 at ss_cold (0.96 V of gate drive) still falls within a UI} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MKP
 L=0.15
-W=8
-nf=2
+W=26
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,11 +111,11 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=DVDD}
-T {YP keeper and clamp, on while M1 is off} 1740 40 0 0 0.2 0.2 {}
+T {YP keeper and landing, shares GP with M1 so the two hand over together} 1740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MKN
 L=0.15
-W=8
-nf=2
+W=32
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,12 +130,12 @@ C {lab_pin.sym} 2120 30 0 0 {name=l21 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2120 -30 0 0 {name=l23 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=DVDD}
-T {XN keeper and clamp, on while M4 is off} 2160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CFP model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+T {XN keeper and landing, shares GN with M4} 2160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CFP model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l25 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 0 230 0 0 {name=l26 sig_type=std_logic lab=YP}
-T {cancels the GP feed-through into YP} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=CFN model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {cancels the feed-through of GP and of the PC kick into YP, 250 fF} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=CFN model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l27 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 420 230 0 0 {name=l28 sig_type=std_logic lab=XN}
-T {cancels the GN feed-through into XN} 480 240 0 0 0.2 0.2 {}
+T {cancels the feed-through of GN and of the NC kick into XN, 160 fF} 480 240 0 0 0.2 0.2 {}

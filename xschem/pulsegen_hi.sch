@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=VR}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=GPB}
 C {opin.sym} -400 40 0 0 {name=p2 lab=PC}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=DVDD}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD1
+C {iopin.sym} -400 80 0 0 {name=p3 lab=YP}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=VDDH}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=DVDD}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+T {KICK} 0 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPK
 L=0.15
-W=2
-nf=1
+W=106
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -22,15 +25,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=d_1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=DVDD}
-T {carry width} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MND1
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GPB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=K}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDH}
+T {K return, about half of MNK, so the reverse kick is spread over the falling edge} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNK
 L=0.15
-W=1
-nf=1
+W=192
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -41,527 +44,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=d_1}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {carry width} 480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPD2
+C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=K}
+C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=GPB}
+C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=DVDD}
+T {kick, falls with GP from the same GPB; twice GP's pull-down so the carry is complete as M1 conducts} 480 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=K}
+C {lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=PC}
+T {carry charge, 0.65 pF against about 0.4 pF on PC: PC drops about 1 V} 900 40 0 0 0.2 0.2 {}
+T {LEVEL AND RESTORE} 0 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MD
 L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=d_2}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=d_1}
-C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=DVDD}
-T {carry width} 900 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MND2
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=d_2}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=d_1}
-C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {carry width} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MPD3
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 30 0 0 {name=l17 sig_type=std_logic lab=d_3}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=d_2}
-C {lab_pin.sym} 1700 -30 0 0 {name=l19 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=DVDD}
-T {carry width} 1740 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MND3
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 0 0 {name=l21 sig_type=std_logic lab=d_3}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=d_2}
-C {lab_pin.sym} 2120 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {carry width} 2160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPD4
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=d_4}
-C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=d_3}
-C {lab_pin.sym} 20 170 0 0 {name=l27 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=DVDD}
-T {carry width} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MND4
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 170 0 0 {name=l29 sig_type=std_logic lab=d_4}
-C {lab_pin.sym} 400 200 0 0 {name=l30 sig_type=std_logic lab=d_3}
-C {lab_pin.sym} 440 230 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {carry width} 480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPD5
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 230 0 0 {name=l33 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 820 200 0 0 {name=l34 sig_type=std_logic lab=d_4}
-C {lab_pin.sym} 860 170 0 0 {name=l35 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 860 200 0 0 {name=l36 sig_type=std_logic lab=DVDD}
-T {carry width} 900 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MND5
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 170 0 0 {name=l37 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 1240 200 0 0 {name=l38 sig_type=std_logic lab=d_4}
-C {lab_pin.sym} 1280 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {carry width} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPDT
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 230 0 0 {name=l41 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1660 200 0 0 {name=l42 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 1700 170 0 0 {name=l43 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1700 200 0 0 {name=l44 sig_type=std_logic lab=DVDD}
-T {carry width} 1740 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNDT
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 170 0 0 {name=l45 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2080 200 0 0 {name=l46 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 2120 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {carry width} 2160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPE1
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=e_1}
-C {lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 370 0 0 {name=l51 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=DVDD}
-T {landing width} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MNE1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 370 0 0 {name=l53 sig_type=std_logic lab=e_1}
-C {lab_pin.sym} 400 400 0 0 {name=l54 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 440 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {landing width} 480 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=MPE2
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 430 0 0 {name=l57 sig_type=std_logic lab=e_2}
-C {lab_pin.sym} 820 400 0 0 {name=l58 sig_type=std_logic lab=e_1}
-C {lab_pin.sym} 860 370 0 0 {name=l59 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 860 400 0 0 {name=l60 sig_type=std_logic lab=DVDD}
-T {landing width} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=MNE2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 370 0 0 {name=l61 sig_type=std_logic lab=e_2}
-C {lab_pin.sym} 1240 400 0 0 {name=l62 sig_type=std_logic lab=e_1}
-C {lab_pin.sym} 1280 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {landing width} 1320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 400 0 0 {name=MPE3
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 430 0 0 {name=l65 sig_type=std_logic lab=e_3}
-C {lab_pin.sym} 1660 400 0 0 {name=l66 sig_type=std_logic lab=e_2}
-C {lab_pin.sym} 1700 370 0 0 {name=l67 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1700 400 0 0 {name=l68 sig_type=std_logic lab=DVDD}
-T {landing width} 1740 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MNE3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 370 0 0 {name=l69 sig_type=std_logic lab=e_3}
-C {lab_pin.sym} 2080 400 0 0 {name=l70 sig_type=std_logic lab=e_2}
-C {lab_pin.sym} 2120 430 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 400 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {landing width} 2160 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPE4
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=e_4}
-C {lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=e_3}
-C {lab_pin.sym} 20 570 0 0 {name=l75 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 600 0 0 {name=l76 sig_type=std_logic lab=DVDD}
-T {landing width} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=MNE4
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 570 0 0 {name=l77 sig_type=std_logic lab=e_4}
-C {lab_pin.sym} 400 600 0 0 {name=l78 sig_type=std_logic lab=e_3}
-C {lab_pin.sym} 440 630 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 600 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {landing width} 480 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=MPE5
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 630 0 0 {name=l81 sig_type=std_logic lab=e_5}
-C {lab_pin.sym} 820 600 0 0 {name=l82 sig_type=std_logic lab=e_4}
-C {lab_pin.sym} 860 570 0 0 {name=l83 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 860 600 0 0 {name=l84 sig_type=std_logic lab=DVDD}
-T {landing width} 900 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=MNE5
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 570 0 0 {name=l85 sig_type=std_logic lab=e_5}
-C {lab_pin.sym} 1240 600 0 0 {name=l86 sig_type=std_logic lab=e_4}
-C {lab_pin.sym} 1280 630 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {landing width} 1320 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 600 0 0 {name=MPE6
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 630 0 0 {name=l89 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1660 600 0 0 {name=l90 sig_type=std_logic lab=e_5}
-C {lab_pin.sym} 1700 570 0 0 {name=l91 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1700 600 0 0 {name=l92 sig_type=std_logic lab=DVDD}
-T {landing width} 1740 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MNE6
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 570 0 0 {name=l93 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2080 600 0 0 {name=l94 sig_type=std_logic lab=e_5}
-C {lab_pin.sym} 2120 630 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 600 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {landing width} 2160 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPCA
-L=0.15
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 830 0 0 {name=l97 sig_type=std_logic lab=carry_b}
-C {lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 20 770 0 0 {name=l99 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 800 0 0 {name=l100 sig_type=std_logic lab=DVDD}
-T {carry, from the rising edge for one chain delay} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPCB
-L=0.15
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 830 0 0 {name=l101 sig_type=std_logic lab=carry_b}
-C {lab_pin.sym} 400 800 0 0 {name=l102 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 440 770 0 0 {name=l103 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 440 800 0 0 {name=l104 sig_type=std_logic lab=DVDD}
-T {carry, from the rising edge for one chain delay} 480 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=MNCA
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 770 0 0 {name=l105 sig_type=std_logic lab=carry_b}
-C {lab_pin.sym} 820 800 0 0 {name=l106 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 860 830 0 0 {name=l107 sig_type=std_logic lab=xc}
-C {lab_pin.sym} 860 800 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {carry, from the rising edge for one chain delay} 900 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MNCB
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 770 0 0 {name=l109 sig_type=std_logic lab=xc}
-C {lab_pin.sym} 1240 800 0 0 {name=l110 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 1280 830 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 800 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {carry, from the rising edge for one chain delay} 1320 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MPC2
-L=0.15
-W=32
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 830 0 0 {name=l113 sig_type=std_logic lab=carry}
-C {lab_pin.sym} 1660 800 0 0 {name=l114 sig_type=std_logic lab=carry_b}
-C {lab_pin.sym} 1700 770 0 0 {name=l115 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1700 800 0 0 {name=l116 sig_type=std_logic lab=DVDD}
-T {drives the carry pull-down and the hold} 1740 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNC2
-L=0.15
-W=16
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -570,17 +65,55 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 770 0 0 {name=l117 sig_type=std_logic lab=carry}
-C {lab_pin.sym} 2080 800 0 0 {name=l118 sig_type=std_logic lab=carry_b}
-C {lab_pin.sym} 2120 830 0 0 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 800 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {drives the carry pull-down and the hold} 2160 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPLA
+C {lab_pin.sym} 20 170 0 0 {name=l11 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} -20 200 0 0 {name=l12 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 20 230 0 0 {name=l13 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 20 200 0 0 {name=l14 sig_type=std_logic lab=DVDD}
+T {replica diode, a tenth of M2: the deepest carry is M2's VGS at the edge current density} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MH
 L=0.15
-W=2
+W=45
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 440 170 0 0 {name=l15 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 400 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 230 0 0 {name=l17 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 440 200 0 0 {name=l18 sig_type=std_logic lab=DVDD}
+T {hold, always on: restores PC with about the rising edge's time constant, PMOS like M1 and M2} 480 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MCU
+L=0.15
+W=64
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 170 0 0 {name=l19 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 820 200 0 0 {name=l20 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 860 230 0 0 {name=l21 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 860 200 0 0 {name=l22 sig_type=std_logic lab=DVDD}
+T {one-way clamp, gate one threshold below DVDD: takes the reverse kick above DVDD, barely on below} 900 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=MB1
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -592,33 +125,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1030 0 0 {name=l121 sig_type=std_logic lab=land_b}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 20 970 0 0 {name=l123 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 20 1000 0 0 {name=l124 sig_type=std_logic lab=DVDD}
-T {landing, after the carry time} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1000 0 0 {name=MPLB
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 1030 0 0 {name=l125 sig_type=std_logic lab=land_b}
-C {lab_pin.sym} 400 1000 0 0 {name=l126 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 440 970 0 0 {name=l127 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 440 1000 0 0 {name=l128 sig_type=std_logic lab=DVDD}
-T {landing, after the carry time} 480 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1000 0 0 {name=MNLA
-L=0.15
-W=1
+C {lab_pin.sym} 1280 170 0 0 {name=l23 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 1240 200 0 0 {name=l24 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1280 230 0 0 {name=l25 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1280 200 0 0 {name=l26 sig_type=std_logic lab=DVDD}
+T {clamp bias diode, vb = DVDD - |Vtp| at a microampere} 1320 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MB2
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,33 +144,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 970 0 0 {name=l129 sig_type=std_logic lab=land_b}
-C {lab_pin.sym} 820 1000 0 0 {name=l130 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 860 1030 0 0 {name=l131 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 860 1000 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {landing, after the carry time} 900 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=MNLB
+C {lab_pin.sym} 1700 170 0 0 {name=l27 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1660 200 0 0 {name=l28 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 1700 230 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 200 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {long channel, a few microamperes for the clamp bias} 1740 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MVP
 L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 970 0 0 {name=l133 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 1240 1000 0 0 {name=l134 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1280 1030 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1000 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {landing, after the carry time} 1320 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1000 0 0 {name=MPL2
-L=0.15
-W=8
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -665,125 +160,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 1030 0 0 {name=l137 sig_type=std_logic lab=land}
-C {lab_pin.sym} 1660 1000 0 0 {name=l138 sig_type=std_logic lab=land_b}
-C {lab_pin.sym} 1700 970 0 0 {name=l139 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1700 1000 0 0 {name=l140 sig_type=std_logic lab=DVDD}
-T {drives the landing pull-down and the hold} 1740 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MNL2
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 970 0 0 {name=l141 sig_type=std_logic lab=land}
-C {lab_pin.sym} 2080 1000 0 0 {name=l142 sig_type=std_logic lab=land_b}
-C {lab_pin.sym} 2120 1030 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 1000 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {drives the landing pull-down and the hold} 2160 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNC
-L=0.15
-W=20
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1170 0 0 {name=l145 sig_type=std_logic lab=PC}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 sig_type=std_logic lab=carry}
-C {lab_pin.sym} 20 1230 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1200 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {carry pull-down, sets the replica current density of M2} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=MNLD
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 1170 0 0 {name=l149 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 400 1200 0 0 {name=l150 sig_type=std_logic lab=land}
-C {lab_pin.sym} 440 1230 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1200 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {landing pull-down, low current density} 480 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=MD
-L=0.15
-W=40
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 1230 0 0 {name=l153 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 820 1200 0 0 {name=l154 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 860 1170 0 0 {name=l155 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 860 1200 0 0 {name=l156 sig_type=std_logic lab=DVDD}
-T {diode-connected replica of M2, sets PC one VSG below DVDD} 900 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MH1
-L=0.15
-W=48
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 1230 0 0 {name=l157 sig_type=std_logic lab=h}
-C {lab_pin.sym} 1240 1200 0 0 {name=l158 sig_type=std_logic lab=carry}
-C {lab_pin.sym} 1280 1170 0 0 {name=l159 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1280 1200 0 0 {name=l160 sig_type=std_logic lab=DVDD}
-T {returns PC to DVDD} 1320 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1200 0 0 {name=MH2
-L=0.15
-W=48
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 1230 0 0 {name=l161 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 1660 1200 0 0 {name=l162 sig_type=std_logic lab=land}
-C {lab_pin.sym} 1700 1170 0 0 {name=l163 sig_type=std_logic lab=h}
-C {lab_pin.sym} 1700 1200 0 0 {name=l164 sig_type=std_logic lab=DVDD}
-T {returns PC to DVDD} 1740 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 170 0 0 {name=l31 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 2080 200 0 0 {name=l32 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 2120 230 0 0 {name=l33 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 2120 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {ends the carry from YP: lifts PC once YP - PC passes its threshold with body effect} 2160 240 0 0 0.2 0.2 {}

@@ -1,0 +1,131 @@
+# Transmit path: carry, hand-over and tap
+
+This note describes the second cut of the pulsed-cascode transmit path, which
+replaces the delay-chain pulse generators of the first landing.
+
+## Stack and static levels
+
+The stack is unchanged: M1 (PMOS, gate GP in DVDD..VDDH), M2 (PMOS cascode,
+gate PC), M3 (NMOS cascode, gate NC), M4 (NMOS, source VL, gate GN in 0..DVDD),
+with mid-nodes YP and XN. M2 sits in its own n-well on YP and M3 in a
+deep-n-well p-well on XN.
+
+| State | GP | GN | PC | NC | YP | XN | Pad |
+|---|---|---|---|---|---|---|---|
+| One | DVDD | 0 | DVDD | DVDD | VDDH | DVDD | VDDH |
+| Zero | VDDH | DVDD | DVDD | DVDD | DVDD | VL | VL |
+| DRV_EN low | DVDD | 0 | DVDD | DVDD | VDDH | DVDD | VDDH |
+
+Power-down is the one state. The pad is never left floating, so the first edge
+after DRV_EN rises is a full falling edge from VDDH (or none), like any data
+edge. The first cut parked GP at VDDH and let the pad float, which made the
+first edge start from an unknown level and let gate feed-through push the pad
+outside its rails.
+
+The keepers hold the mid-node of the side that is off: MKP (NMOS from DVDD to
+YP, gate GP) is on exactly while M1 is off, and MKN (PMOS from DVDD to XN, gate
+GN) exactly while M4 is off. Each shares its gate with the main device, so the
+keeper and the main device hand over at the same instant. The keepers are also
+the landing: on a falling pad edge MKP takes YP to DVDD, on a rising one MKN
+takes XN to DVDD. There are no landing pulses and no second carry on NC.
+
+## Carry
+
+The carry is the only pulse. On a rising pad edge PC must sit about one M2
+gate-source voltage below DVDD (about 0.7 V) while M1 pulls, so that YP stays
+near DVDD while the pad crosses the lower half of the swing. On a falling pad
+edge NC must sit about one M3 gate-source voltage above DVDD (about 2.9 V).
+
+Each carry is a fixed charge, not a timed pulse:
+
+- A kick inverter in the domain of the main gate is driven by the same
+  penultimate driver node as the main gate (GPB for PC, GNB for NC), so the kick
+  node K (or J) moves in the same instant as GP (or GN). K falls from VDDH to
+  DVDD when GP falls, J rises from 0 to DVDD when GN rises. The kick inverter is
+  about twice as strong as the main gate's final stage against its load, so the
+  carry is complete by the time the main device conducts.
+- A MIM capacitor couples K into PC (and J into NC). Its ratio to the gate of
+  M2 (M3) sets the depth of the carry, so the depth does not depend on a delay.
+- A replica diode of the cascode (PMOS from DVDD to PC, NMOS from NC to DVDD)
+  clamps the carry at the cascode's gate-source voltage at the replica current
+  density.
+- The carry ends from the mid-node. An NMOS from DVDD to PC with its gate on YP
+  lifts PC once YP rises past PC by its threshold (with body effect), so PC
+  follows YP up as the pad completes its rise, and it ties PC to DVDD once YP is
+  at VDDH. A high-threshold PMOS from NC to DVDD with its gate on XN pulls NC
+  down once NC - XN passes about 1.3 V, so NC follows XN down as the pad
+  completes its fall. Both also bound the cascode's gate-source voltage.
+- A hold device (PMOS from DVDD to PC, NMOS from DVDD to NC, always on) returns
+  the gate to DVDD between edges. It is of the same device type as the half of
+  the stack that carries the edge, so both scale together over corners.
+- The reverse kick (K rising, J falling, at the opposite edge) would push PC
+  above DVDD or NC below it. A one-way clamp holds each gate at DVDD from that
+  side: a PMOS from PC to DVDD whose gate sits one threshold below DVDD, and an
+  NMOS from DVDD to NC whose gate sits one threshold above DVDD, each biased by
+  a diode replica at a few microamperes. The kick inverter's return device is
+  weaker, so the reverse kick is spread over the opposite edge.
+- CFP (GPB to YP) and CFN (GNB to XN) cancel the feed-through of the main gates
+  and of the kicks into the mid-nodes, and through them into the pad.
+
+## Hand-over
+
+GP and GN come from a matched pair: both shifters are the same capacitor-coupled
+latch, and both take their data from identical gates in the input buffer
+(U = V = not DIN, gated by the delayed enable). The gate drivers are scaled to
+their loads. The device that turns on leads the device that turns off by 5 to
+15 ps in each direction (GP's fall and GN's rise are the faster transitions),
+so the pad is never left floating. The overlap current flows from VDDH through
+the stack into VL for a few picoseconds and is part of the VL charge budget.
+The skew row holds |GP - GN| at the midpoints within 20 ps at every corner. The
+feed-through capacitors CFP and CFN are dropped.
+
+## Level shifters at power-up and power-down
+
+Each shifter latch has a hold NMOS from its output node H to the latch's own low
+rail, gated by the power-down signal in the latch's own domain. The low-domain
+shifter takes PDD directly. The high-domain shifters take PDH, which a static
+cascoded shifter (cross-coupled PMOS in the high domain, NMOS pull-downs with
+DVDD-gated cascodes) makes from PDD. Every shifter is therefore in a defined
+state at the operating point of every bench, at every corner. The first cut's
+hold PMOS could only pull H to DVDD + |Vtp|, close to the latch's trip point.
+
+In the static shifter the cascode NMOS of the off side sees DVDD + Vtn between
+drain and source with no current, and at most DVDD across its oxide.
+
+## Enable timing
+
+The input buffer makes three enables from DRV_EN. The data gate opens at once
+and closes a delay after DRV_EN falls. The shifter hold PDD is released at once
+when DRV_EN rises and engaged after the data has reached the one state when
+DRV_EN falls. The drive enable that gates U, V and the tap decode follows DRV_EN
+after the same delay in both directions (about 1.5 ns at tt), so it moves only
+after the hold has been released, and an edge under way completes before the
+stage returns to the one state.
+
+## FFE tap
+
+Each leg is a current source mirrored from the bias, switched by the tap
+decode: P legs from YP to DVDD on a repeated one, N legs from DVDD into XN on a
+repeated zero, binary weights 1, 2, 4 and 8. Each N leg has a twin from the same
+reference that sinks the same current from VL to VSS, so VL sees no net tap
+charge at any code. The largest N weight stays below the current that M4 can
+sink at code 15 (gate drive DVDD - VL = 1.05 V at tt), so the zero level stays
+within reach. The P-side current returns into DVDD; the net DVDD current at
+EQP = 15 is stated with its figure.
+
+## Known limits of this cut
+
+Figures are from the single-edge bench on the schematic at tt, ss_cold and
+ff_hot, codes 0 and 15, FFE off and at EQP = EQN = 15 (see the README for the
+run).
+
+- The peak stress holds the 2.1 V row at every corner, but the settled stress
+  reaches about 2.0 V at code 0 against 1.98 V, the pad leaves its rails by up
+  to 47 mV and the junction is forward-biased by up to 37 mV at code 0.
+- At ss_cold, code 15, M4 and M3 have under 1 V of gate drive: the 20 to 80%
+  fall takes about 0.4 to 0.5 ns and a lone zero reaches about 64% of the swing.
+  The keeper MKP then lands YP while the pad is still high, and M2's drain is
+  forward-biased into its n-well by up to 0.7 V.
+- The hold, replica and clamp devices on PC and NC see up to 2.25 V at ff_hot.
+- The carry depth is set by a capacitor ratio; the sweep of the kick timing by
+  40 ps each way is not recorded yet.
