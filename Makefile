@@ -66,3 +66,18 @@ burst: all
 	    python3 python/medring/plot.py $$folder doc/eye_burst_tt_code$$code.png \
 	        "burst bench, tt, VL code $$code, schematic"; \
 	done
+
+# RECORDED RUNS OUTSIDE CI
+# Crossed corners: each block's shortest bench at ss, 0 C with low res and cap
+# and at ff, 85 C, 1.71 V with high res and cap, and the single-edge bench at sf
+# and fs. Mismatch: 30 fixed-seed samples at tt of vlmean and of the
+# single-edge bench, codes 0 and 15. The tables go into doc/corners.md.
+.PHONY: crossed mismatch
+crossed: all
+	signoff sim benches/runs/crossed.toml edge loop startup --corner ss_cold_lowrc,ff_hot_lowv_highrc \
+		--out build/signoff/crossed
+	signoff sim benches/runs/crossed.toml edge --corner sf,fs --out build/signoff/crossed_sf_fs
+
+mismatch: all
+	signoff sim benches/runs/mismatch.toml edge vlmean --corner tt --samples 30 --at vl_code=0,15 \
+		--out build/signoff/mismatch

@@ -136,6 +136,13 @@ def test_malformed_table_fails(tmp_path, text, message):
         read_table(tmp_path / "wave.dat", ["vj", "din"])
 
 
+def test_repeated_time_keeps_the_later_sample(tmp_path):
+    (tmp_path / "wave.dat").write_text("time vj din\n0 0.2 0\n1e-10 0.2 0\n1e-10 0.9 1.8\n2e-10 0.9 1.8\n")
+    table = read_table(tmp_path / "wave.dat", ["vj", "din"])
+    assert list(table["time"]) == [0, 1e-10, 2e-10]
+    assert list(table["vj"]) == [0.2, 0.9, 0.9]
+
+
 @pytest.mark.parametrize("text", ["ui = 4e-10\nt_stop = 5e-8 s\n", "ui = 4e-10\nt_stop = fifty\n"])
 def test_garbled_record_fails(tmp_path, text):
     (tmp_path / "meta.txt").write_text(text)

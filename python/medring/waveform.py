@@ -52,9 +52,13 @@ def read_table(path, columns, t_stop=None):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value is not finite")
 
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    # ngspice can write a breakpoint twice with the same time stamp; the later
+    # sample is the one after the breakpoint, so it is kept.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
         raise MeasurementError(f"{path}: time does not increase")
+    data = data[np.append(step > 0, True)]
+    time = data[:, 0]
     if t_stop is not None and time[-1] < t_stop - 1e-12:
         raise MeasurementError(f"{path}: ends at {time[-1]:.4g} s, before the run's end {t_stop:.4g} s")
 

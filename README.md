@@ -12,11 +12,17 @@ the control of a SystemVerilog sequencer.
 ```
  DIN, DPOST --> predriver ---GP,PC---> outstage --> RING_K --[150f]--+-- 100R --[50f]-- anode (VSS)
                 inbuf, lvlshift  GN,NC   M1 M2 | M3 M4                pad      junction
-                pulsegen, gatedrv         YP   XN
- EQP, EQN --------------------------> ffetap (on YP and XN, twins on VL)
+                pdshift, gatedrv          YP   XN
+                pulsegen, tapdrv --TP,TN--> ffetap (current legs on YP and XN, twin on VL)
+ EQP, EQN ------------------------------> ffetap (weight selects the leg current)
  VLCODE --> vldac --> opamp --> shunt --> VL (40 pF MIM) <-- precharge (fast, keep, dummy) <-- bias
  CLK, RST_N, EN --> and2 --> sequencer (d_cosim) --> BIAS_EN, LOOP_EN, PRE_EN, DRV_EN, READY
 ```
+
+The cascode carry is a fixed charge kicked into PC and NC from the same driver
+node as the main gate, and ended from the mid-node; the keepers land the
+mid-nodes at DVDD, and power-down holds the stack in its one state. The scheme
+and its known limits are in doc/transmit_scheme.md.
 
 ## Results
 

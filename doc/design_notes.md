@@ -88,28 +88,102 @@ says which run showed it.
   reading the pd bench's idle pattern against the schematic. DIN now enters only a
   NAND gated by DRV_EN.
 
+## Transmit path, second cut
+
+Failures met while building the kick carry of doc/transmit_scheme.md, each
+seen on the single-edge bench at tt unless a corner is named.
+
+- **A bootstrap from the mid-node to the cascode gate was positive feedback.**
+  A capacitor from YP to PC (and XN to NC) was meant to end the carry as the
+  mid-node moved, but a mid-node drooping under the edge current weakened its
+  own cascode further. Dropped; the carry now ends through a clamp device
+  gated by the mid-node, which acts only past a threshold.
+- **A bootstrap from the pad pushed the pad 0.5 V outside its rails.** The kick
+  coupled straight back into the floating pad. Dropped.
+- **Kick nodes that returned slowly left lone bits without a carry.** A weak
+  return device kept K at 2.25 V 400 ps after the edge, so the next kick was a
+  fifth of its size (M2 |VDS| 2.7 V). The return is now a quarter to a half of
+  the kick device, and one-way clamps take the reverse kick.
+- **A kick too slow for its capacitor kept pushing NC up after the pad had
+  fallen** (J rose in two steps, M3 |VGS| 2.2 V at code 0). The kick inverters
+  are now about twice as strong as the main gate's final stage against their
+  load.
+- **The first edge after DRV_EN started from an unknown pad level.** With the
+  pad floating in power-down, a full carry from a pad at DVDD overstressed M3 and
+  no carry from a pad at VDDH overstressed it too. Power-down is now the one
+  state, so the first edge is always a full falling edge.
+- **A hold PMOS gated by DVDD cannot pull a latch node below DVDD + |Vtp|**, and in
+  the low-domain copy it never conducts. Each shifter now holds H with an NMOS
+  to its own low rail, gated by PDD or by PDH from a static shifter.
+- **The static shifter took 4 ns to release at ss_cold.** Its PMOS cascode
+  stalled the pulled-down side at DVDD + |Vtp| (2.7 V at ss_cold), leaving the
+  cross-coupled PMOS 0.7 V of drive. The cascodes now have their bodies on their
+  sources, the cross-coupled PMOS is long and weak, and PDH is taken from the
+  pulled-down side through an inverter that reads 2.5 V as low. PDH now releases
+  about 0.6 ns after PDD at ss_cold, 1.3 ns ahead of the drive enable.
+- **The drive enable raced the hold release at DRV_EN rising.** ENL followed
+  DRV_EN by two gates while PDD released by one, so U could flip the high
+  shifter while it was still held. ENL now comes from the eight-stage delay,
+  and PDD is the NOR of DRV_EN and ENL delayed by four stages, so the hold
+  releases first and engages last.
+- **U and V started 25 ps apart** because the V gate was twice the U gate. Both
+  are now the same NAND and inverter from db2.
+- **The shifter's YB output was a 1 um inverter driving a 36 um stage**, 400 ps
+  at ss_cold, and lost lone bits there. O1 is now 6/3 um.
+- **An NMOS N-leg switch starved at code 15** (1.4 mA of 6.75 mA with its source
+  at VL), while the twin still sank its full current, so VL sagged 110 mV. The
+  switch is now a PMOS on TNB.
+- **The P de-emphasis is the leg current times M1's on-resistance** (about 9
+  ohm), so 12 mA gives only about 215 mV. The N range is bounded by what M4
+  sinks at ss_cold, code 15, and gives 70 to 100 mV at tt.
+- **Internal tap node named tn collided with the port TN**, because SPICE names
+  are not case-sensitive. Renamed tw.
+- **"Timestep too small, trouble with node veq#branch" in every burst run** with
+  the new core, while the single-edge bench ran clean. The burst deck drove all
+  eight EQ pins from one source through 100 ohm each. The static pins now come
+  from benches/pins.inc, one source per bit, in every bench of the core, and the
+  burst runs through.
+- **The single-edge bench lost its onsets at ss_cold and with the FFE on.** A
+  de-emphasised level starts inside the 10% band of the rail, and at ss_cold the
+  1.1 ns delay to the pad is longer than a UI. Each onset is now measured
+  against the level just before that edge, read at the measured delay.
+
+## VL supply, second cut
+
+- **The vlmean lead-in is set by the loop settling from the dummy-load drop, not
+  by bias start-up.** The dummy drops out at the first data edge after DRV_EN,
+  and the loop needs 40 ns to settle within 1 mV. The window starts 40 ns after
+  DRV_EN, checked against 80 ns at codes 0 and 1 at ff_hot, 15 at ss_cold and 4
+  at tt (within 0.8 mV).
+- **The stimulus PRBS7 source doubled the time points of vlmean.** Its analog
+  bit clock and bridge put four breakpoints into every UI. vlmean carries the
+  same pattern as a repeated PWL, and KLU; a run fell from about 160 to 38 CPU-s.
+- **An ungated op-amp clamp pair ruined regulation** (VL 75 mV low at keep-only
+  load, tt, code 15). The clamp is now gated by a copy of the input device's
+  current, so it is off in regulation.
+- **The hand-over waited about 10 ns for the clamp mirror to recover.** Matched
+  1 uA bleeds keep it alive.
+- **Switching the clamp tail kicked the op-amp output by 80 mV.** The tail runs
+  continuously while BIAS_EN is high and the enable sits in the mirror drain.
+- **At code 0 (ff_hot) the op-amp rests on its clamp and the shunt gate creeps
+  over hundreds of nanoseconds.** vlmean reads about 1 mV below the final value.
+
 ## Open design problems
 
-These rows are still missed or unmeasured. The circuits in this release are
-attempt 1 for each of them, and their figures come from the CI run named in the
-README.
+The rows on the pending list that are still missed, with the circuit behind
+them. Attempt 3 is the second cut of the transmit path.
 
-- Output-stage stress. On rising pad edges the carry pulse on the 200 um PC gate
-  is too deep and returns too late, so M2 |VGS| reaches about 2.7 V at tt, and the
-  NC carry leads GN. A lighter M2 or a stronger PC driver, with the pulse timing
-  taken from the GP and GN driver stages, is the next step.
-- Pad range and junction. The pad overshoots VDDH by about 90 mV and undershoots
-  VL by about 80 mV in the single-edge run at tt. The feed-through cancellation
-  capacitors need resizing or retiming.
-- GP against GN skew is about 35 ps on rising pad edges at tt, against 20 ps.
-- The DVDD net current. With the FFE off DVDD supplies only 0.33 mA, because the
-  NC pulse clamp and the YP keeper return VDDH current into DVDD. At EQP = 15 the P
-  legs would push about 7 mA into DVDD, so the net current would turn negative.
-  The twins match the N legs only near code 4.
-- The wake-up hand-over is slew-limited at about 35 mV/ns, and VL overshoots its
-  code by about 0.27 V at code 15 before the loop takes over. At code 1 VL rises to
-  about 0.17 V during BIAS, because keep and dummy currents charge VL before the
-  loop is alive.
+- The pad leaves its rails by up to about 47 mV at code 0 and by a few
+  millivolts at code 15, through the kick and gate feed-through while the
+  hand-over is in progress, and the junction is forward-biased by up to 37 mV
+  at code 0.
+- At ss_cold, code 15, M3 and M4 have under 1 V of gate drive: the fall takes
+  0.4 to 0.5 ns, a lone zero reaches about 64% of the swing, and MKP lands YP
+  while the pad is still high (M2's drain forward-biased by 0.7 V). A gate drive
+  for M4 referred to VL, or an NC level referred to VL in the zero state, would
+  remove the code dependence.
+- The devices on NC see up to 2.25 V at ff_hot when the reverse kick meets NC
+  above DVDD.
 
 ## Sequencer flow
 
@@ -136,7 +210,7 @@ README.
 
 A second attempt at the output-stage stress was run in a scratch copy of this
 release at tt and has not landed yet, because every row would have to be rerun
-at every corner. Its changes, in the device lists of the transmit path:
+at every corner. Its changes to the transmit leaves of the first landing:
 
 - pulsegen_hi: the series hold pair (48 um each) became one 160 um PMOS driven by
   its own NAND (20/40), the replica diode grew from 40 to 190 um, the carry
@@ -173,6 +247,6 @@ on a fixed delay is thin. What it taught us:
 - At code 15 M4 sees only DVDD - VL of gate drive, and falling edges did not
   finish within a UI until M4 was widened.
 
-Note that benches/edge.sp feeds the pulse generators through ideal delay lines,
-which take their input load off UH and VR, so its zero-skew case is not exactly
-the timing of the pre-driver netlist.
+The single-edge deck of the first landing fed the pulse generators through
+ideal delay lines and took VL from an ideal source. It is replaced by the
+single-edge bench of the second cut, which runs the whole core.
