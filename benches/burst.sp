@@ -41,9 +41,9 @@ xring ring_k j 0 ring
 .control
 set num_threads=1
 save v(en) v(ready) v(xdut.drv_en) v(xdut.vl) v(ring_k) v(j) v(din) v(vddh) v(xdut.xcore.gp) v(xdut.xcore.pc) v(xdut.xcore.nc) v(xdut.xcore.gn) v(xdut.xcore.yp) v(xdut.xcore.xn) v(dvdd)
-* ngspice caps its time step at the print step, so that is kept at 20 ps
-* and the truncation error sets the step at the edges.
-tran 20p $&tstop
+* ngspice caps its time step at the print step; a 50 ps print step and a
+* 100 ps ceiling leave the step to the truncation error at the edges.
+tran 50p $&tstop 0 100p
 
 set wr_singlescale
 set wr_vecnames

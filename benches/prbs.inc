@@ -40,9 +40,9 @@ xring ring_k j 0 ring
 .control
 set num_threads=1
 save v(j) v(din) v(dvdd) v(vddh) v(vref) i(vdvdd) i(vvddh) i(vvref) v(vl)
-* ngspice caps its time step at the print step, so that is kept at 20 ps
-* and the truncation error sets the step at the edges.
-tran 20p $&tstop
+* ngspice caps its time step at the print step; a 50 ps print step and a
+* 100 ps ceiling leave the step to the truncation error at the edges.
+tran 50p $&tstop 0 100p
 
 let p0 = tdata + 127*ui
 let p1 = tdata + 254*ui

@@ -15,12 +15,14 @@ xreg VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN LOOP_EN VL VBN VREFM DVDD VSS 
 xpre_charge PRE_EN LOOP_EN DRV_EN DIN VBN VREFM VL DVDD VSS precharge
 
 * WELL JUNCTIONS
-* Estimates until the output stage is drawn and extracted. M2 sits in its own
-* n-well on YP over the substrate (about 20 x 20 um, the kit's deep n-well
-* junction model stands for it), and M3 in a p-well on XN inside a deep n-well
-* tied to VDDH (about 15 x 20 um).
-xwell_yp VSS YP sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
-xwell_xn XN VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
+* Estimates until the output stage is drawn and extracted: M2's n-well on YP
+* over the substrate (about 20 x 20 um) and M3's p-well on XN inside a deep
+* n-well tied to VDDH (about 15 x 20 um), from the kit's junction capacitance
+* per area and perimeter at their reverse bias. The kit's diode models stopped
+* the operating point of some mismatch samples, so the junctions stand as their
+* capacitance.
+cwell_yp YP VSS 50f
+cwell_xn XN VDDH 40f
 
 * WIRE LOADS
 cgp GP DVDD 20f

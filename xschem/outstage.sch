@@ -19,8 +19,8 @@ C {iopin.sym} -400 440 0 0 {name=p12 lab=VL}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=100
-nf=20
+W=115
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=YP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDH}
-T {main pull-up, 100 um: about 9 ohm, sets the P de-emphasis per milliampere} 60 40 0 0 0.2 0.2 {}
+T {main pull-up, 115 um: rising edges fast enough for the ss_cold eye, about 8 ohm on} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M2
 L=0.15
 W=250

@@ -148,6 +148,23 @@ seen on the single-edge bench at tt unless a corner is named.
   1.1 ns delay to the pad is longer than a UI. Each onset is now measured
   against the level just before that edge, read at the measured delay.
 
+- **Rising and falling pad edges 20 to 60 ps apart put the eye crossing at 3.06 V
+  at ff_hot** (eye width 0.08 UI on the prbs bench, although the eye was open).
+  The falling-edge path of the input buffer was the slower one. The D and db2
+  inverters are now skewed (db2's pull-up 3 um against a 1 um pull-down), which
+  centres the crossing at tt. A stronger skew overshot by 90 ps.
+- **The kit's well diode models stopped the operating point** of some mismatch
+  samples of vlmean (gmin and source stepping failed, then "timestep too small"
+  at the p-well diode), and those runs took up to 13 minutes. The well junctions
+  now stand as their reverse-bias capacitance.
+- **A sine bit clock in the PRBS7 source spread the data edges by up to 100 ps.**
+  The bridge sees a threshold crossing only at the next time point, so the
+  pulse clock's breakpoints are what keep the data edges exact. Reverted.
+- **prbs and burst ran with a 20 ps print step**, which ngspice also uses as its
+  largest step, so every UI took at least 20 points. A 50 ps print step and a
+  100 ps ceiling halved a prbs run with the same figures within a few
+  millivolts and picoseconds.
+
 ## VL supply, second cut
 
 - **The vlmean lead-in is set by the loop settling from the dummy-load drop, not
