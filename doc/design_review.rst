@@ -314,11 +314,11 @@ findings:
      - ss_cold, code 15: M4 has about 0.35 V of overdrive, and a lone zero did
        not reach 10% of the swing.
      - serious
-     - M3 and M4 at 200 um, and a PMOS that holds NC at XN plus about 1.3 V
-       through the edge instead of a fixed time constant.
-     - The fall time printed by the single-edge bench; rows function and
-       swing. The lone zero at ss_cold, code 15 still ends short of 10% and is
-       listed.
+     - M4 in a deep-n-well p-well tied to VL, so its threshold carries no body
+       effect at high codes; M4 at 200 um; a PMOS that holds NC at XN plus about
+       1.3 V through the edge instead of a fixed time constant.
+     - The fall time and lone-zero depth printed by the single-edge bench; row
+       function on the burst bench at ss_cold, code 15.
    * - T-4
      - ss_cold, code 15: MKP took YP to DVDD while the pad was still high,
        forward-biasing M2's drain by 0.67 V.

@@ -21,7 +21,7 @@ xgh UHB GP GPB VDDH DVDD gatedrv_hi
 xgl VRB GN GNB DVDD VSS gatedrv_lo
 xtdp TPHB TP TPB VDDH DVDD tapdrv
 xtdn TNQB TN TNB DVDD VSS tapdrv
-xph GPB PC YP VDDH DVDD VSS pulsegen_hi
+xph GPB PC YP VDDH DVDD VSS PDD pulsegen_hi
 xpl GNB NC XN VDDH DVDD VSS pulsegen_lo
 
 * WIRE LOADS

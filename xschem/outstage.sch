@@ -91,8 +91,8 @@ spiceprefix=X
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=VL}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {main pull-down, 200 um so code 15 at ss_cold (0.96 V of gate drive) still falls within a UI} 1320 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VL}
+T {main pull-down in a deep-n-well p-well on VL, no body effect: at code 15 and ss_cold it keeps 0.35 V of overdrive} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MKP
 L=0.15
 W=26

@@ -10,6 +10,7 @@ C {iopin.sym} -400 80 0 0 {name=p3 lab=YP}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=DVDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=PDD}
 T {KICK} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPK
 L=0.15
@@ -125,7 +126,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 170 0 0 {name=l23 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 1280 170 0 0 {name=l23 sig_type=std_logic lab=bs}
 C {lab_pin.sym} 1240 200 0 0 {name=l24 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1280 230 0 0 {name=l25 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1280 200 0 0 {name=l26 sig_type=std_logic lab=DVDD}
@@ -168,3 +169,22 @@ C {lab_pin.sym} 2080 200 0 0 {name=l32 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 2120 230 0 0 {name=l33 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 2120 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {ends the carry from YP: lifts PC once YP - PC passes its threshold with body effect} 2160 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 0 {name=l35 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=PDD}
+C {lab_pin.sym} 20 430 0 0 {name=l37 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 20 400 0 0 {name=l38 sig_type=std_logic lab=DVDD}
+T {cuts the clamp bias in power-down, when PC is held by MH alone} 60 440 0 0 0.2 0.2 {}

@@ -91,7 +91,7 @@ C {lab_pin.sym} 440 170 0 0 {name=l15 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 400 200 0 0 {name=l16 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 440 230 0 0 {name=l17 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 440 200 0 0 {name=l18 sig_type=std_logic lab=DVDD}
-T {hold, always on: restores NC with about the falling edge's time constant, NMOS like M3 and M4} 480 240 0 0 0.2 0.2 {}
+T {hold, always on: returns NC to DVDD after the edge, NMOS like M3 and M4} 480 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MCD
 L=0.15
 W=64

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 120 100 120 {}
-L 4 -100 -10 -100 120 {}
-L 4 100 -10 100 120 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -10 -100 140 {}
+L 4 100 -10 100 140 {}
 L 7 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=GNB dir=in}
 T {GNB} -95 4 0 0 0.15 0.15 {}
@@ -29,5 +29,5 @@ T {DVDD} 95 64 0 1 0.15 0.15 {}
 L 7 100 90 120 90 {}
 B 5 117.5 87.5 122.5 92.5 {name=VSS dir=inout}
 T {VSS} 95 84 0 1 0.15 0.15 {}
-T {@symname} -40 125 0 0 0.2 0.2 {}
+T {@symname} -40 145 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

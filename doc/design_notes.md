@@ -165,6 +165,20 @@ seen on the single-edge bench at tt unless a corner is named.
   100 ps ceiling halved a prbs run with the same figures within a few
   millivolts and picoseconds.
 
+- **Power-down current rose to 27.5 uA at ff_hot** (16.7 uA from DVDD, 10.8 uA
+  from VDDH) in the CI run of the second cut. The clamp biases of PC and NC
+  (microampere sinks on DVDD and VDDH) ran in power-down, and the wider M3 and M4
+  leak across DVDD in the one state. The PC clamp's bias is now cut by PDD.
+  Cutting the NC clamp's bias with PDH in the same way raised the stress at
+  ff_hot, code 15, from 2.09 to 2.19 V on the single-edge bench, so it stays on.
+- **A lone zero reached 64% of the swing at ss_cold, code 15, and the burst
+  there read 32 bit errors.** M4's source sits on VL (0.75 V) over a substrate
+  body, so its threshold rose by the body effect and left about 0.15 V of
+  overdrive. A weaker NC hold only brought the lone zero to 77% (still 32
+  errors). M4 now sits in a deep-n-well p-well tied to VL, as M3 sits on XN: the
+  20 to 80% fall at ss_cold, code 15 went from 360 to 165 ps and the lone zero
+  reaches its level.
+
 ## VL supply, second cut
 
 - **The vlmean lead-in is set by the loop settling from the dummy-load drop, not

@@ -5,10 +5,10 @@ replaces the delay-chain pulse generators of the first landing.
 
 ## Stack and static levels
 
-The stack is unchanged: M1 (PMOS, gate GP in DVDD..VDDH), M2 (PMOS cascode,
-gate PC), M3 (NMOS cascode, gate NC), M4 (NMOS, source VL, gate GN in 0..DVDD),
-with mid-nodes YP and XN. M2 sits in its own n-well on YP and M3 in a
-deep-n-well p-well on XN.
+The stack is M1 (PMOS, gate GP in DVDD..VDDH), M2 (PMOS cascode, gate PC), M3
+(NMOS cascode, gate NC), M4 (NMOS, source VL, gate GN in 0..DVDD), with
+mid-nodes YP and XN. M2 sits in its own n-well on YP, M3 in a deep-n-well
+p-well on XN, and M4 in a deep-n-well p-well on VL.
 
 | State | GP | GN | PC | NC | YP | XN | Pad |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Each carry is a fixed charge, not a timed pulse:
   above DVDD or NC below it. A one-way clamp holds each gate at DVDD from that
   side: a PMOS from PC to DVDD whose gate sits one threshold below DVDD, and an
   NMOS from DVDD to NC whose gate sits one threshold above DVDD, each biased by
-  a diode replica at a few microamperes. The kick inverter's return device is
+  a diode replica at a few microamperes; the bias of the PC clamp is cut in power-down by PDD. The kick inverter's return device is
   weaker, so the reverse kick is spread over the opposite edge.
 - CFP (GPB to YP) and CFN (GNB to XN) cancel the feed-through of the main gates
   and of the kicks into the mid-nodes, and through them into the pad.
@@ -122,10 +122,11 @@ run).
 - The peak stress holds the 2.1 V row at every corner, but the settled stress
   reaches about 2.0 V at code 0 against 1.98 V, the pad leaves its rails by up
   to 47 mV and the junction is forward-biased by up to 37 mV at code 0.
-- At ss_cold, code 15, M4 and M3 have under 1 V of gate drive: the 20 to 80%
-  fall takes about 0.4 to 0.5 ns and a lone zero reaches about 64% of the swing.
-  The keeper MKP then lands YP while the pad is still high, and M2's drain is
-  forward-biased into its n-well by up to 0.7 V.
+- At ss_cold, code 15, M4 and M3 have under 1 V of gate drive. M4 sits in its
+  own p-well on VL so that at least its threshold carries no body effect; the
+  20 to 80% fall still takes about 165 ps there, and the keeper MKP lands YP
+  while the pad is still high, so M2's drain is forward-biased into its n-well
+  by up to about 0.56 V.
 - The hold, replica and clamp devices on PC and NC see up to 2.25 V at ff_hot.
 - The carry depth is set by a capacitor ratio; the sweep of the kick timing by
   40 ps each way is not recorded yet.
