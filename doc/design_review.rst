@@ -124,8 +124,9 @@ found five more cases. Each was worked through on the first cut as below.
        DRV_EN falls has let the last edge complete. In the precharge block DIN
        enters only a NAND gated by DRV_EN.
      - Row pd_current on the pd bench, which runs with DIN and DPOST toggling at
-       2.5 Gb/s and CLK running: 4.82 uA at ff_hot, schematic, in the CI run of
-       commit f02e6aa.
+       2.5 Gb/s and CLK running: 13.1 uA at ff_hot against 10 uA, schematic, in the
+       CI run of commit 5025b06 (4.82 uA in the run of commit f02e6aa, before the
+       second cut of the transmit path); missed and on the pending list.
    * - R2-3
      - EQN = 15, code 15, DIN = DPOST = 0 during wake-up: the N-leg twins sink
        their current from VL while M4 is off, and hold VL near 0 V against the

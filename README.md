@@ -34,32 +34,38 @@ the figures is named under the table.
 
 | Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
 |---|---|---|---|---|
-| Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.23 Vpp (tt 3.41) | ss_cold | met |
-| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.79 UI (tt 0.815) | ss_cold | met |
+| Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.19 Vpp (tt 3.38) | ss_cold | met |
+| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.6325 UI (tt 0.70) | ss_cold | missed |
 | Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
-| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.6 ns, refused at code 0 | tt and ff_hot, code 0 | missed |
-| Peak device stress | <= 2.1 V | 3.01 V (tt 2.93) | ss_cold, code 15 | missed |
-| Settled device stress | <= 1.98 V | 3.01 V (tt 2.93) | ss_cold, code 15 | missed |
-| Pad within 0 V and VDDH | >= 0 V | -0.186 V (tt -0.092) | ss_cold, code 15 | missed |
-| Junction reverse bias | >= 0 V | -0.088 V (tt -0.055) | ss_cold, code 0 | missed |
-| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 29.9 mV | ff_hot, code 0 | met |
-| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 9.65 mW | tt | met |
-| Power-down current, CLK and data running | <= 10 uA | 4.82 uA | ff_hot | met |
-| VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 54.7 deg | tt, code 15 | met |
-| Bias start-up to 90% | <= 20 ns | 5.03 ns | ss_cold | met |
-| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0.65) | ss_cold | missed, gates nothing |
+| Bit errors, PRBS7 with EQP = EQN = 15, codes 0 and 15 | 0 | 0 | every corner | met |
+| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.6 ns | ss_cold, code 15 | met |
+| Peak device stress, burst | <= 2.1 V | 2.076 V (tt 2.073) | ff_hot, code 0 | met |
+| Settled device stress, burst | <= 1.98 V | 2.076 V (tt 2.073) | ff_hot, code 0 | missed |
+| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.092 V | tt, code 0 | peak met, settled missed |
+| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.24 V | ff_hot, code 15 | missed |
+| Pad within 0 V and VDDH | >= 0 V | -0.070 V (tt -0.015) | ss_cold, code 0 | missed |
+| Junction reverse bias | >= 0 V | -0.059 V (tt -0.010) | ss_cold, code 0 | missed |
+| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.56 V | ss_cold, code 15 | missed |
+| GP against GN at their midpoints | <= 20 ps | 18.1 ps | ss_cold | met |
+| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 16.6 mV | ff_hot, code 0 | met |
+| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 28.9 mV | ff_hot, code 0 | met |
+| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 17.7 mW | tt | met |
+| Power-down current, CLK and data running | <= 10 uA | 13.1 uA | ff_hot | missed |
+| VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 53.0 deg | tt, code 15 | met |
+| Bias start-up to 90% | <= 20 ns | 5.11 ns | ss_cold | met |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0.025) | ss_cold | missed, gates nothing |
 | Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
-| Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.45 ns, 0.22 ns, 0 | slow and fast Liberty | met |
+| Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.34 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Model against transistors, FFE gain (stretch) | | not built | | open |
 
-Every figure is from the CI run of commit f02e6aa on a clean clone with an empty
-HOME (2026-12-20), schematic, whose `signoff run` ended in SIGNOFF OPEN. The
-earlier CI run of commit 8903bc6 gave the same analog figures and made the eye
-diagrams of the burst bench at tt, doc/eye_burst_tt_code0.png and
-doc/eye_burst_tt_code15.png. doc/cpu_time.md gives the
-simulation time of each bench, doc/design_review.rst the review findings and
-how each is covered, and doc/design_notes.md the failures met and the open
-design problems.
+Every figure is from the CI run of commit 5025b06 on a clean clone with an empty
+HOME (2026-12-20), schematic, whose `signoff run` ended in SIGNOFF OPEN with
+every missed row on signoff/pending. The eye diagrams of the burst bench at tt,
+doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, come from the same
+run. The 4 Gb/s eye collapsed with the second cut of the transmit path (0.65 UI
+at tt before it). doc/cpu_time.md gives the simulation time of each bench,
+doc/design_review.rst the review findings and how each is covered, and
+doc/design_notes.md the failures met and the open design problems.
 
 ## Commands
 
@@ -73,7 +79,13 @@ on every configuration in signoff/):
     make test
 
 `make` alone builds the leaf netlists from the xschem schematics and the
-sequencer's d_cosim library from the RTL.
+sequencer's d_cosim library from the RTL. Two recorded runs sit outside CI:
+`make crossed` runs each block's shortest bench at the crossed corners and
+`make mismatch` takes 30 mismatch samples at tt; neither has been recorded yet.
+
+One bench at one corner, while designing:
+
+    signoff sim signoff/medring.toml edge --corner tt
 
 ## Tools
 
@@ -93,7 +105,7 @@ open, with its reason.
 | xschem/ | leaf schematics and symbols, one block a file |
 | spice/ | predriver, vlreg, medring_core and medring, with the wire-load estimates |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, one per row group, with the ring model and the PRBS7 source |
+| benches/ | ngspice decks, one per row group, with the ring model, the PRBS7 source and the static pins; runs/ holds the configurations of the recorded runs |
 | python/medring/ | waveform measurements (eye, bit errors, stress, wake-up) and plots |
 | tests/ | pytest, with the inputs we write in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |

@@ -202,19 +202,28 @@ seen on the single-edge bench at tt unless a corner is named.
 ## Open design problems
 
 The rows on the pending list that are still missed, with the circuit behind
-them. Attempt 3 is the second cut of the transmit path.
+them, as the CI run of commit 5025b06 read them on the schematic. Attempt 3 is
+the second cut of the transmit path.
 
-- The pad leaves its rails by up to about 47 mV at code 0 and by a few
-  millivolts at code 15, through the kick and gate feed-through while the
-  hand-over is in progress, and the junction is forward-biased by up to 37 mV
-  at code 0.
-- At ss_cold, code 15, M3 and M4 have under 1 V of gate drive: the fall takes
-  0.4 to 0.5 ns, a lone zero reaches about 64% of the swing, and MKP lands YP
-  while the pad is still high (M2's drain forward-biased by 0.7 V). A gate drive
-  for M4 referred to VL, or an NC level referred to VL in the zero state, would
-  remove the code dependence.
-- The devices on NC see up to 2.25 V at ff_hot when the reverse kick meets NC
+- The pad leaves its rails by up to 70 mV at code 0 (ss_cold) and by 3 to 6 mV
+  at code 15, through the kick and gate feed-through while the hand-over is in
+  progress, and the junction is forward-biased by up to 59 mV at code 0.
+- The settled stress reads up to 2.08 V on the burst bench (ff_hot, code 0) and
+  2.09 V on the single-edge bench (tt, code 0) against 1.98 V, at the rising
+  edge after a lone zero; the peak holds under 2.1 V.
+- At ss_cold, code 15, a drain or well junction on YP, XN or the pad is
+  forward-biased by up to 0.56 V about 2.8 ns after DRV_EN rises, before the
+  first data edge. It is M2's drain: at 3.3 ns the pad stands at 2.50 V over YP,
+  its n-well, at 1.95 V (a check run of the same deck printing each term), so
+  YP is landed while the slow pad is still high.
+- The devices on NC see up to 2.24 V at ff_hot when the reverse kick meets NC
   above DVDD.
+- The eye at ss_cold is 0.6325 UI against 0.65 UI: the rising edges spread with
+  the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
+  closed with the second cut.
+- Power-down current is 13.1 uA at ff_hot against 10 uA: the wider low-domain
+  drivers, the kick inverters and M3 and M4 leak in the one state. A footer
+  switch or high-threshold devices in those stages are the next step.
 
 ## Sequencer flow
 
@@ -234,8 +243,9 @@ them. Attempt 3 is the second cut of the transmit path.
   row is refused there. In power-down the keepers park the pad at DVDD, and when
   DRV_EN rises together with READY, M4 dumps the pad and mid-node charge (about
   0.5 pC) into VL. VL steps by about 13 mV and spikes past 20 mV for a moment
-  while READY is already high. Raising DRV_EN a cycle before READY, or parking
-  the pad near VL, are the candidate fixes.
+  while READY is already high. The sequencer now raises DRV_EN two cycles
+  before READY, and the wake row reads 77.4 to 77.6 ns at every corner and both
+  codes in the CI run of commit 5025b06.
 
 ## Stress, attempt 2
 

@@ -120,13 +120,15 @@ ff_hot, codes 0 and 15, FFE off and at EQP = EQN = 15 (see the README for the
 run).
 
 - The peak stress holds the 2.1 V row at every corner, but the settled stress
-  reaches about 2.0 V at code 0 against 1.98 V, the pad leaves its rails by up
-  to 47 mV and the junction is forward-biased by up to 37 mV at code 0.
+  reaches 2.09 V at code 0 against 1.98 V, the pad leaves its rails by up
+  to 50 mV and the junction is forward-biased by up to 40 mV at code 0 (CI run
+  of commit 5025b06).
 - At ss_cold, code 15, M4 and M3 have under 1 V of gate drive. M4 sits in its
   own p-well on VL so that at least its threshold carries no body effect; the
   20 to 80% fall still takes about 165 ps there, and the keeper MKP lands YP
-  while the pad is still high, so M2's drain is forward-biased into its n-well
-  by up to about 0.56 V.
-- The hold, replica and clamp devices on PC and NC see up to 2.25 V at ff_hot.
+  while the pad is still high, so M2's drain is forward-biased into its n-well;
+  the single-edge bench reads up to 0.56 V at the hand-over about 2.8 ns after
+  DRV_EN rises.
+- The hold, replica and clamp devices on PC and NC see up to 2.24 V at ff_hot.
 - The carry depth is set by a capacitor ratio; the sweep of the kick timing by
   40 ps each way is not recorded yet.
