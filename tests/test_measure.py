@@ -495,24 +495,22 @@ def test_burst_refuses_a_device_listed_twice(tmp_path):
         burst(tmp_path, OUTPUT_STAGE + OUTPUT_STAGE[:1])
 
 
-@pytest.mark.parametrize("column", ["drv_en", "pc", "vj"])
-def test_burst_without_a_column_fails(tmp_path, capsys, column):
+@pytest.mark.parametrize(
+    "part, key, message",
+    [("column", "drv_en", "drv_en"), ("column", "pc", "pc"), ("column", "vj", "vj"),
+     ("record", "stress_from", "missing keys ['stress_from']"),
+     ("record", "vdd", "missing keys ['vdd']"),
+     ("record", "n_bits", "missing keys ['n_bits']")],
+)
+def test_burst_without_a_column_or_record_key_fails(tmp_path, capsys, part, key, message):
     columns, record, _, _ = burst_run()
-    del columns[column]
+    del (columns if part == "column" else record)[key]
     write_run(tmp_path, columns, record)
     status, out = run_post(tmp_path, capsys)
     assert status == 1
-    assert "measurement failed" in out and column in out
-
-
-@pytest.mark.parametrize("key", ["stress_from", "vdd", "n_bits"])
-def test_burst_without_a_record_key_fails(tmp_path, capsys, key):
-    columns, record, _, _ = burst_run()
-    del record[key]
-    write_run(tmp_path, columns, record)
-    status, out = run_post(tmp_path, capsys)
-    assert status == 1
-    assert f"missing keys ['{key}']" in out
+    assert message in out
+    if part == "column":
+        assert "measurement failed" in out
 
 
 def test_burst_truncated_run_fails(tmp_path, capsys):
