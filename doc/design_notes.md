@@ -91,7 +91,10 @@ says which run showed it.
 ## Transmit path, second cut
 
 Failures met while building the kick carry of doc/transmit_scheme.md, each
-seen on the single-edge bench at tt unless a corner is named.
+seen on the schematic in check runs of the single-edge bench (`signoff sim
+signoff/medring.toml edge --corner tt`, or the corner named) during the build;
+those runs were not kept, and the figures they gave are not gated. The figures
+that gate are those of the CI run named in the README.
 
 - **A bootstrap from the mid-node to the cascode gate was positive feedback.**
   A capacitor from YP to PC (and XN to NC) was meant to end the carry as the
@@ -180,6 +183,9 @@ seen on the single-edge bench at tt unless a corner is named.
   reaches its level.
 
 ## VL supply, second cut
+
+Seen on the schematic in check runs of vlmean, startup and burst during the
+build (not kept); the gating figures are those of the CI run named in the README.
 
 - **The vlmean lead-in is set by the loop settling from the dummy-load drop, not
   by bias start-up.** The dummy drops out at the first data edge after DRV_EN,
