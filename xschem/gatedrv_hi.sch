@@ -11,8 +11,8 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=DVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=24
-nf=5
+W=32
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,11 +27,11 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=UH}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDH}
-T {first stage, the high shifter YB drives about 36 um of gate} 60 40 0 0 0.2 0.2 {}
+T {first stage, 48 um of gate as in gatedrv_lo, so the two shifters see the same load and GP tracks GN} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN1
 L=0.15
-W=12
-nf=2
+W=16
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,8 +87,8 @@ C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=DVDD}
 T {half of MP2} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP3
 L=0.15
-W=96
-nf=19
+W=64
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1700 30 0 0 {name=l17 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 1700 -30 0 0 {name=l19 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=VDDH}
-T {GP pull-up turns M1 off, slower than the pull-down by design} 1740 40 0 0 0.2 0.2 {}
+T {GP pull-up, two thirds of the first cut: M1 turns off within a few ps of M4 turning on at every corner} 1740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN3
 L=0.15
 W=72

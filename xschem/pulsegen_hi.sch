@@ -12,7 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=DVDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=PDD}
 T {KICK} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPK
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPK
 L=0.15
 W=106
 nf=21
@@ -23,14 +23,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=K}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDH}
-T {K return, about half of MNK, so the reverse kick is spread over the falling edge} 60 40 0 0 0.2 0.2 {}
+T {K return, about half of MNK, so the reverse kick is spread over the falling edge; high threshold, since it is off and leaking in power-down} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNK
 L=0.15
 W=192

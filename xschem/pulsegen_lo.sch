@@ -11,10 +11,10 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=DVDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
 T {KICK} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPJ
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPJ
 L=0.15
-W=256
-nf=51
+W=384
+nf=76
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -22,14 +22,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=J}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=DVDD}
-T {kick, rises with GN from the same GNB and charges CN within the edge} 60 40 0 0 0.2 0.2 {}
+T {kick, rises with GN from the same GNB and charges CN within the edge; high threshold, since it is off and leaking 10 uA at ff_hot in power-down with the standard device} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNJ
 L=0.15
 W=34
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1280 230 0 0 {name=l25 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 1280 200 0 0 {name=l26 sig_type=std_logic lab=DVDD}
 T {clamp bias diode, vbn = DVDD + Vtn at a microampere} 1320 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MB2N
-L=4
+L=8
 W=0.42
 nf=1
 mult=1
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1700 170 0 0 {name=l27 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1660 200 0 0 {name=l28 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 1700 230 0 0 {name=l29 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 200 0 0 {name=l30 sig_type=std_logic lab=VDDH}
-T {long channel, a few microamperes from VDDH for the clamp bias} 1740 240 0 0 0.2 0.2 {}
+T {long channel, about 2 uA from VDDH at ff_hot for the clamp bias, which also flows in power-down} 1740 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 200 0 0 {name=MVN
 L=0.15
 W=48

@@ -205,6 +205,55 @@ build (not kept); the gating figures are those of the CI run named in the README
 - **At code 0 (ff_hot) the op-amp rests on its clamp and the shunt gate creeps
   over hundreds of nanoseconds.** vlmean reads about 1 mV below the final value.
 
+## Hand-over and power-down leakage at the crossed corners
+
+Found by the first run of `make crossed` on commit 708af0b and mended in the
+gate drivers and kick inverters. The figures are from check runs of the
+single-edge bench (`signoff sim benches/runs/crossed.toml edge` at the seven
+corners) and of the burst, prbs and pd benches at tt, ss_cold and ff_hot, all
+on the schematic; those runs were not kept. The gating figures are those of
+the CI run named in the README.
+
+- **GP ran 20 to 25 ps ahead of GN at ss, 0 C with low res and cap.** The skew
+  row (20 ps) failed at that crossing, and GP led GN in both directions at
+  every corner, so M1 turned off before M4 turned on at each falling pad edge.
+  The cause was the shifters' load: gatedrv_lo's first stage has 48 um of gate
+  and gatedrv_hi's had 36 um, and the shifter's 6 um output took 25 ps longer
+  on the larger one. gatedrv_hi's first stage is now 48 um as well, and its GP
+  pull-up went from 96 to 64 um so that M1 turns off within a few picoseconds
+  of M4 turning on.
+- **Power-down current doubled with the second cut because off PMOS devices
+  leak.** An operating point of the core at ff_hot with every enable low showed
+  the J kick's PMOS (256 um) at 9.7 uA, the K kick's PMOS at 4.0 uA, the final
+  PMOS of the two gate drivers at 3.6 and 2.4 uA, and their first-stage PMOS at
+  1.2 uA each; M3 and M4 leak under 1 nA. The two kick PMOS are now
+  high-threshold devices.
+- **High-threshold devices in the data path closed the eye.** With the gate
+  drivers' PMOS also high-threshold, every falling pad edge came 45 ps later
+  at tt, the eye crossing moved to 2.88 V and the eye closed to 0.24 UI in a
+  prbs check run. Those devices went back to the standard threshold; only
+  the kick inverters, whose delay does not set the data edge, keep the
+  high threshold.
+- **A high-threshold J kick of the old width gave too shallow a carry on NC.**
+  At ff_hot, code 0, NC reached only 2.33 V on the falling edge after a lone
+  one, XN fell ahead of the pad and M3's drain-source voltage reached 2.14 V
+  on the burst bench (the peak row is 2.1 V). MPJ went from 256 to 384 um,
+  which restores the carry (burst peak 2.08 V) and also reduced the pad's
+  excursion below VL at ss_cold code 0 from 70 to about 50 mV. The wider
+  kick loads GNB, so GN now lags GP by 15 to 19 ps on rising pad edges.
+- **The NC clamp's bias runs in power-down.** MB2N draws its few microamperes
+  from VDDH at all times. At 8 um long instead of 4 it draws half, which took
+  the pd bench from 8.4 to 6.3 uA at ff_hot; the clamp level moves by a few
+  tens of millivolts and the burst bench's peak stress at ff_hot stayed at
+  2.09 V.
+
+A narrower MVP (the NMOS that ends the PC carry from YP), from 12 to 3 um,
+changed the settled stress by under 10 mV at every corner. The stress at the
+start of a rising edge is therefore not the carry being ended early by MVP:
+M2 needs about 1.1 V from source to gate at the edge current, and PC is
+lifted from 0.85 V towards 1.2 V through M2's own gate-source capacitance as
+YP rises, while the pad has not yet moved.
+
 ## Open design problems
 
 The rows on the pending list that are still missed, with the circuit behind
