@@ -68,16 +68,70 @@ burst: all
 	done
 
 # RECORDED RUNS OUTSIDE CI
-# Crossed corners: each block's shortest bench at ss, 0 C with low res and cap
-# and at ff, 85 C, 1.71 V with high res and cap, and the single-edge bench at sf
-# and fs. Mismatch: 30 fixed-seed samples at tt of vlmean and of the
-# single-edge bench, codes 0 and 15. The tables go into doc/corners.md.
+# Crossed corners: each block's shortest bench at ss, 0 C, 1.71 V with low res
+# and cap and at ff, 85 C, 1.71 V with high res and cap, and the single-edge
+# bench at sf and fs. Mismatch: 30 fixed-seed samples at tt of vlmean and of the
+# single-edge bench, codes 0 and 15. A missed row does not stop the next run;
+# the tables go into doc/corners.md.
 .PHONY: crossed mismatch
 crossed: all
-	signoff sim benches/runs/crossed.toml edge loop startup --corner ss_cold_lowrc,ff_hot_lowv_highrc \
-		--out build/signoff/crossed
-	signoff sim benches/runs/crossed.toml edge --corner sf,fs --out build/signoff/crossed_sf_fs
+	-signoff sim benches/runs/crossed.toml edge loop startup vlmean burst pd \
+		--corner ss_cold_lowrc,ff_hot_lowv_highrc --out build/signoff/crossed
+	-signoff sim benches/runs/crossed.toml edge --corner sf,fs --out build/signoff/crossed_sf_fs
 
 mismatch: all
-	signoff sim benches/runs/mismatch.toml edge vlmean --corner tt --samples 30 --at vl_code=0,15 \
+	-signoff sim benches/runs/mismatch.toml edge vlmean --corner tt --samples 30 --at vl_code=0,15 \
 		--out build/signoff/mismatch
+
+# BURST RECORDS OUTSIDE CI
+# Variants of the burst bench with the sequencer: data from the clock edge
+# that raises READY, a second wake-up after 20 ns of power-down, a wake-up with
+# EQP = EQN = 15, and microseconds of static one and zero at ff_hot. signoff
+# reads the leaf netlists once for each call, so burst_records runs the four
+# in one call to keep them on one circuit. Its tables, from
+# python/medring/records.py, go into doc/burst_records.md.
+BURST_JOBS ?= 3
+BURST_RECORDS := data_at_ready wake_short_powerdown ffe_wake static_midnode
+.PHONY: burst_records $(BURST_RECORDS)
+burst_records: all
+	signoff sim benches/runs/burst_records.toml $(BURST_RECORDS) -j $(BURST_JOBS) --out build/signoff/burstrec
+	python3 python/medring/records.py build/signoff/burstrec | tee build/signoff/burstrec/records.md
+
+$(BURST_RECORDS): all
+	signoff sim benches/runs/burst_records.toml $@ -j $(BURST_JOBS) --out build/signoff/burstrec_$@
+	python3 python/medring/records.py build/signoff/burstrec_$@
+
+# SINGLE-EDGE RECORDS OUTSIDE CI
+# Decks built on the single-edge bench at tt, ss_cold and ff_hot: the carry
+# kick moved late and early against the main gate, the FFE de-emphasis against
+# VL code and weight, a data edge placed about DRV_EN falling, and the DVDD
+# current at EQP = EQN = 15. Each target prints its table from
+# python/medring/edge_records.py and keeps it in its run folder as table.md,
+# and the tables go into doc/edge_records.md.
+EDGE_JOBS ?= 2
+EDGE_CORNERS := tt,ss_cold,ff_hot
+EDGE_RECORDS := kick_sweep deemphasis powerdown_sweep dvdd_current
+.PHONY: edge_records $(EDGE_RECORDS)
+edge_records: $(EDGE_RECORDS)
+
+kick_sweep: all
+	-signoff sim benches/runs/edge_records.toml kick kick_early --corner $(EDGE_CORNERS) -j $(EDGE_JOBS) \
+		--out build/signoff/edgerec_kick
+	python3 python/medring/edge_records.py kick build/signoff/edgerec_kick | tee build/signoff/edgerec_kick/table.md
+
+deemphasis: all
+	-signoff sim benches/runs/edge_records.toml deemphasis --corner $(EDGE_CORNERS) -j $(EDGE_JOBS) \
+		--out build/signoff/edgerec_deemphasis
+	python3 python/medring/edge_records.py deemphasis build/signoff/edgerec_deemphasis \
+		| tee build/signoff/edgerec_deemphasis/table.md
+
+powerdown_sweep: all
+	-signoff sim benches/runs/edge_records.toml powerdown --corner $(EDGE_CORNERS) -j $(EDGE_JOBS) \
+		--out build/signoff/edgerec_powerdown
+	python3 python/medring/edge_records.py powerdown build/signoff/edgerec_powerdown \
+		| tee build/signoff/edgerec_powerdown/table.md
+
+dvdd_current: all
+	-signoff sim benches/runs/edge_records.toml dvdd --corner $(EDGE_CORNERS) -j $(EDGE_JOBS) \
+		--out build/signoff/edgerec_dvdd
+	python3 python/medring/edge_records.py dvdd build/signoff/edgerec_dvdd | tee build/signoff/edgerec_dvdd/table.md

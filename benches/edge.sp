@@ -3,260 +3,11 @@
 .include $ROOT/benches/ring.inc
 
 .param code={vl_code} weight={eq}
-.param ui=0.4n tdrv=0.5n tdata=4.5n tstop={tdata + 14*ui + 1.2n}
-.csparam ui={ui}
-.csparam tdata={tdata}
-.csparam tstop={tstop}
-.csparam vdd_level={vdd}
-
-* SUPPLIES
-vdvdd dvdd 0 {vdd}
-vvddh vddh 0 {vddh}
-vvref vref 0 {vref}
-
-* DATA
-* 0 1111 0000 1 0 1 000: a rising and a falling edge after four equal bits,
-* so the tap is on at both, then two lone ones and a lone zero. DPOST is DIN one
-* UI later, as the host's serialiser sends it.
-.param t0={tdata} t1={tdata + 4*ui} t2={tdata + 8*ui} t3={tdata + 9*ui} t4={tdata + 10*ui} t5={tdata + 11*ui}
-vdin din_s 0 pwl(0 0 {t0} 0 {t0 + 30p} {vdd} {t1} {vdd} {t1 + 30p} 0 {t2} 0 {t2 + 30p} {vdd}
-+ {t3} {vdd} {t3 + 30p} 0 {t4} 0 {t4 + 30p} {vdd} {t5} {vdd} {t5 + 30p} 0)
-vdpost dpost_s 0 pwl(0 0 {t0 + ui} 0 {t0 + ui + 30p} {vdd} {t1 + ui} {vdd} {t1 + ui + 30p} 0
-+ {t2 + ui} 0 {t2 + ui + 30p} {vdd} {t3 + ui} {vdd} {t3 + ui + 30p} 0 {t4 + ui} 0 {t4 + ui + 30p} {vdd}
-+ {t5 + ui} {vdd} {t5 + ui + 30p} 0)
-rdin din_s din 100
-rdpost dpost_s dpost 100
-
-.include $ROOT/benches/pins.inc
-
-* ENABLES
-* Bias and loop are on at the operating point, so VL starts at its code from
-* the real regulator. DRV_EN rises after it, as the sequencer raises it.
-vbias on_s 0 {vdd}
-rbias on_s bias_en 100
-rloop on_s loop_en 100
-voff off_s 0 0
-rpre off_s pre_en 100
-vdrv drv_s 0 pwl(0 0 {tdrv} 0 {tdrv + 30p} {vdd})
-rdrv drv_s drv_en 100
-
-xcore din dpost eqp0 eqp1 eqp2 eqp3 eqn0 eqn1 eqn2 eqn3 vlcode0 vlcode1 vlcode2 vlcode3
-+ vref bias_en loop_en pre_en drv_en ring_k vl dvdd vddh 0 medring_core
-xring ring_k j 0 ring
+.include $ROOT/benches/edge_pattern.inc
+.include $ROOT/benches/edge_setup.inc
 
 .control
 set num_threads=1
-save v(ring_k) v(j) v(vl) v(vddh) v(dvdd) v(drv_en) v(xcore.gp) v(xcore.pc) v(xcore.nc) v(xcore.gn)
-+ v(xcore.yp) v(xcore.xn) v(xcore.tp) v(xcore.tn) v(xcore.tnb) v(xcore.xtap.pn) v(xcore.xtap.nn) v(xcore.xtap.tw)
-+ v(xcore.xtap.vbnh) v(xcore.xtap.vbpt) v(xcore.xtap.vbnt) v(xcore.xpre.pdh) v(xcore.xpre.xin.enl)
-+ v(xcore.gpb) v(xcore.gnb) v(xcore.xpre.xph.vb) v(xcore.xpre.xpl.vbn)
-tran 20p $&tstop
-
-* LEVEL SHIFTERS AFTER THE OPERATING POINT
-* Before DRV_EN rises every shifter must sit in its power-down state: GP at
-* DVDD and GN at VSS, so the stack holds the pad at VDDH, and both tap
-* switches off (TP at DVDD, TN at VSS).
-let vdd = vdd_level
-meas tran gp_start find v(xcore.gp) at=0.4n
-meas tran gn_start find v(xcore.gn) at=0.4n
-meas tran tp_start find v(xcore.tp) at=0.4n
-meas tran tn_start find v(xcore.tn) at=0.4n
-let shifter_wrong = 0
-if gp_start > v(dvdd)[0] + 0.1*vdd
-  let shifter_wrong = shifter_wrong + 1
-end
-if gn_start > 0.1*vdd
-  let shifter_wrong = shifter_wrong + 1
-end
-if tp_start > v(dvdd)[0] + 0.1*vdd
-  let shifter_wrong = shifter_wrong + 1
-end
-if tn_start > 0.1*vdd
-  let shifter_wrong = shifter_wrong + 1
-end
-
-* STRESS OF ONE DEVICE
-* The largest of |VGS|, |VDS| and |VGD|.
-define big(a, b) ((a) + (b) + abs((a) - (b)))/2
-define dev(g, s, d) big(big(abs(g - s), abs(d - s)), abs(g - d))
-
-let k = v(ring_k)
-let gp = v(xcore.gp)
-let pc = v(xcore.pc)
-let nc = v(xcore.nc)
-let gn = v(xcore.gn)
-let yp = v(xcore.yp)
-let xn = v(xcore.xn)
-let vh = v(vddh)
-let dv = v(dvdd)
-let lo = v(vl)
-let vzero = 0*k
-
-* STACK, KEEPERS AND TAP
-let s_m1 = dev(gp, vh, yp)
-let s_m2 = dev(pc, yp, k)
-let s_m3 = dev(nc, xn, k)
-let s_m4 = dev(gn, lo, xn)
-let s_kp = dev(gp, dv, yp)
-let s_kn = dev(gn, dv, xn)
-let stress = big(big(s_m1, s_m2), big(s_m3, s_m4))
-let stress = big(stress, big(s_kp, s_kn))
-let s_ps = dev(v(xcore.tp), v(xcore.xtap.pn), yp)
-let s_po = dev(v(xcore.xtap.vbnh), dv, v(xcore.xtap.pn))
-let s_ns = dev(v(xcore.tnb), v(xcore.xtap.nn), xn)
-let s_no = dev(v(xcore.xtap.vbpt), dv, v(xcore.xtap.nn))
-let s_ts = dev(v(xcore.tn), v(xcore.xtap.tw), lo)
-let s_to = dev(v(xcore.xtap.vbnt), vzero, v(xcore.xtap.tw))
-let stress = big(stress, big(big(s_ps, s_po), big(s_ns, s_no)))
-let stress = big(stress, big(s_ts, s_to))
-
-* PULSE GENERATOR DEVICES ON PC AND NC
-let s_mh = dev(vzero, dv, pc)
-let s_md = dev(pc, dv, pc)
-let s_mcu = dev(v(xcore.xpre.xph.vb), pc, dv)
-let s_mhn = dev(vh, dv, nc)
-let s_mdn = dev(nc, dv, nc)
-let s_mcd = dev(v(xcore.xpre.xpl.vbn), nc, dv)
-let pstress = big(big(s_mh, s_md), big(s_mcu, big(s_mhn, big(s_mdn, s_mcd))))
-meas tran pulse_stress_v max pstress from=0.6n to=$&tstop
-
-* WELL AND DRAIN JUNCTIONS
-* M2's drain (pad) in its n-well on YP, M3's drain in its p-well on XN, the
-* keepers' and N tap's drains on XN in n-wells at DVDD, MKP's and the P tap's
-* drains on YP in p-wells at DVDD: the largest forward bias of any of them.
-let f1 = big(k - yp, xn - k)
-let f2 = big(xn - dv, dv - yp)
-let fwd = big(f1, f2)
-meas tran well_forward_v max fwd from=0.6n to=$&tstop
-
-* EDGE ONSETS
-* An edge starts when the pad leaves the level it held just before the edge
-* by 10% of the swing. The first edge follows a long settled level; its delay
-* from the data edge (0.55 ns at ff_hot to about 1.1 ns at ss_cold) places
-* the reading of each later edge's starting level 0.15 ns before that edge is
-* due at the pad. A de-emphasised level, or a lone bit that does not reach its
-* rail, still gives every edge its onset. The deck drives six edges, rising
-* first.
-meas tran vl_mean avg v(vl) from=1n to=2.9n
-let swing = vh[0] - vl_mean
-let step = 0.1*swing
-let t_from = tdata - 0.2n
-let ta = tdata + 0.35n
-meas tran lev1 find v(ring_k) at=$&ta
-let k1 = lev1 + step
-meas tran on1 when v(ring_k)=$&k1 rise=1 td=$&ta
-let lat = on1 - tdata - 0.15n
-let tb = tdata + 4*ui + lat
-let tc = tdata + 8*ui + lat
-let td = tdata + 9*ui + lat
-let te = tdata + 10*ui + lat
-let tf = tdata + 11*ui + lat
-meas tran lev2 find v(ring_k) at=$&tb
-meas tran lev3 find v(ring_k) at=$&tc
-meas tran lev4 find v(ring_k) at=$&td
-meas tran lev5 find v(ring_k) at=$&te
-meas tran lev6 find v(ring_k) at=$&tf
-let k2 = lev2 - step
-let k3 = lev3 + step
-let k4 = lev4 - step
-let k5 = lev5 + step
-let k6 = lev6 - step
-meas tran on2 when v(ring_k)=$&k2 fall=1 td=$&tb
-meas tran on3 when v(ring_k)=$&k3 rise=1 td=$&tc
-meas tran on4 when v(ring_k)=$&k4 fall=1 td=$&td
-meas tran on5 when v(ring_k)=$&k5 rise=1 td=$&te
-meas tran on6 when v(ring_k)=$&k6 fall=1 td=$&tf
-let e1 = on1 + 100p
-let e2 = on2 + 100p
-let e3 = on3 + 100p
-let e4 = on4 + 100p
-let e5 = on5 + 100p
-let e6 = on6 + 100p
-meas tran stress_peak_v max stress from=0.6n to=$&tstop
-meas tran set0 max stress from=0.6n to=$&on1
-meas tran set1 max stress from=$&e1 to=$&on2
-meas tran set2 max stress from=$&e2 to=$&on3
-meas tran set4 max stress from=$&e4 to=$&on5
-meas tran set6 max stress from=$&e6 to=$&tstop
-let stress_settled_v = big(big(set0, set1), big(big(set2, set4), set6))
-* Between the lone bits an onset may come less than 100 ps after the last
-* window opened, which leaves no settled time there.
-if on4 > e3
-  meas tran set3 max stress from=$&e3 to=$&on4
-  let stress_settled_v = big(stress_settled_v, set3)
-end
-if on6 > e5
-  meas tran set5 max stress from=$&e5 to=$&on6
-  let stress_settled_v = big(stress_settled_v, set5)
-end
-
-* PAD, JUNCTION AND VL
-meas tran pad_max max v(ring_k) from=0.6n to=$&tstop
-meas tran pad_min min v(ring_k) from=0.6n to=$&tstop
-meas tran junction_min_v min v(j) from=0.6n to=$&tstop
-let pad_margin_v = vh[0] - pad_max
-if pad_min < pad_margin_v
-  let pad_margin_v = pad_min
-end
-
-* GP AGAINST GN
-* Each gate's midpoint crossing on every edge; skew is the largest gap.
-let gp_mid = (vh[0] + dv[0])/2
-let gn_mid = vdd/2
-meas tran gp1 when v(xcore.gp)=$&gp_mid fall=1 td=$&t_from
-meas tran gn1 when v(xcore.gn)=$&gn_mid fall=1 td=$&t_from
-meas tran gp2 when v(xcore.gp)=$&gp_mid rise=1 td=$&t_from
-meas tran gn2 when v(xcore.gn)=$&gn_mid rise=1 td=$&t_from
-meas tran gp3 when v(xcore.gp)=$&gp_mid fall=2 td=$&t_from
-meas tran gn3 when v(xcore.gn)=$&gn_mid fall=2 td=$&t_from
-meas tran gp4 when v(xcore.gp)=$&gp_mid rise=2 td=$&t_from
-meas tran gn4 when v(xcore.gn)=$&gn_mid rise=2 td=$&t_from
-meas tran gp5 when v(xcore.gp)=$&gp_mid fall=3 td=$&t_from
-meas tran gn5 when v(xcore.gn)=$&gn_mid fall=3 td=$&t_from
-meas tran gp6 when v(xcore.gp)=$&gp_mid rise=3 td=$&t_from
-meas tran gn6 when v(xcore.gn)=$&gn_mid rise=3 td=$&t_from
-let skew_rise_ps = big(big(abs(gp1 - gn1), abs(gp3 - gn3)), abs(gp5 - gn5))*1e12
-let skew_fall_ps = big(big(abs(gp2 - gn2), abs(gp4 - gn4)), abs(gp6 - gn6))*1e12
-let skew_ps = big(skew_rise_ps, skew_fall_ps)
-let gp_lead_rise_ps = (gn1 - gp1)*1e12
-let gp_lead_fall_ps = (gn2 - gp2)*1e12
-
-* HOLD RELEASE BEFORE THE DRIVE ENABLE
-* The high-domain shifters are held by PDH. The drive enable that opens U and
-* V must rise only after PDH has released them, or the first edge is lost in
-* the high domain while the low domain takes it.
-let pdh_mid = (vh[0] + dv[0])/2
-meas tran t_pdh when v(xcore.xpre.pdh)=$&pdh_mid fall=1
-meas tran t_enl when v(xcore.xpre.xin.enl)=$&gn_mid rise=1
-let hold_release_margin_ps = (t_enl - t_pdh)*1e12
-
-* FALL TIME AND LONE ZERO
-* The first falling edge from 20% to 80% of the swing below its starting
-* level, and how far the lone zero gets toward VL, in percent of the swing.
-let f20 = lev2 - 0.2*swing
-let f80 = lev2 - 0.8*swing
-meas tran tf20 when v(ring_k)=$&f20 fall=1 td=$&tb
-meas tran tf80 when v(ring_k)=$&f80 fall=1 td=$&tb
-let fall_ps = (tf80 - tf20)*1e12
-let tz = on5 + 100p
-meas tran lone_zero_min min v(ring_k) from=$&on4 to=$&tz
-let lone_zero_pct = (lev4 - lone_zero_min)/swing*100
-
-echo "stress_peak_v = $&stress_peak_v"
-echo "stress_settled_v = $&stress_settled_v"
-echo "pad_margin_v = $&pad_margin_v"
-echo "junction_min_v = $&junction_min_v"
-echo "skew_ps = $&skew_ps"
-echo "skew_rise_ps = $&skew_rise_ps"
-echo "skew_fall_ps = $&skew_fall_ps"
-echo "gp_lead_rise_ps = $&gp_lead_rise_ps"
-echo "gp_lead_fall_ps = $&gp_lead_fall_ps"
-echo "vl_start_v = $&vl_mean"
-echo "shifter_wrong = $&shifter_wrong"
-echo "hold_release_margin_ps = $&hold_release_margin_ps"
-echo "pulse_stress_v = $&pulse_stress_v"
-echo "well_forward_v = $&well_forward_v"
-echo "fall_ps = $&fall_ps"
-echo "lone_zero_pct = $&lone_zero_pct"
+.include $ROOT/benches/edge_run.inc
 .endc
 .end

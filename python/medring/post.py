@@ -12,11 +12,11 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from medring.eye import bit_errors, measure_eye  # noqa: E402
+from medring.eye import bit_errors, crossings, measure_eye  # noqa: E402
 from medring.stress import (Device, device_nets, driven_time, edge_onsets,  # noqa: E402
                             junction_min, masked_share_limit, masked_time, pad_margin,
                             settled_mask, worst_stress)
-from medring.wake import first_data_edge, wake_time  # noqa: E402
+from medring.wake import first_crossing, first_data_edge, wake_time  # noqa: E402
 from medring.waveform import MeasurementError, read_columns, read_record, read_table  # noqa: E402
 
 # OUTPUT-STAGE DEVICES
@@ -110,7 +110,186 @@ def burst(folder, devices=OUTPUT_STAGE):
         print(f"measurement failed, {failure}")
 
 
-BENCHES = {"prbs": prbs, "burst": burst}
+# RECORDED BURST RUNS
+# Benches built on the burst deck's waveform, run outside CI. Each adds its
+# own figures to those of burst(), or replaces them where there is no PRBS7.
+STATIC_SETTLE = 100e-9
+STATIC_END = 20e-9
+
+
+def read_burst(folder, devices):
+    meta = read_record(folder / "meta.txt", ["t_stop", "ui", "n_bits", "stress_from", "vdd"])
+    wave = folder / "wave.dat"
+    nets = device_nets(devices, read_columns(wave))
+    columns = sorted(set(nets) | {"en", "ready", "drv_en", "vl", "pad", "vj", "din", "vddh"})
+    return meta, read_table(wave, columns, t_stop=meta["t_stop"])
+
+
+def window(table, begin, end):
+    keep = (table["time"] >= begin) & (table["time"] <= end)
+    if not keep.any():
+        raise MeasurementError(f"no sample between {begin:.4g} and {end:.4g} s")
+    return {name: column[keep] for name, column in table.items()}
+
+
+def mean_over(table, name):
+    time = table["time"]
+    return float(np.trapezoid(table[name], time) / (time[-1] - time[0]))
+
+
+def burst_onsets(table, meta, data_time):
+    """Edge onsets of the pad, with its levels taken from n_bits of data as burst() takes them."""
+    time, ui, vdd = table["time"], meta["ui"], meta["vdd"]
+    grid = data_time + np.arange(int(meta["n_bits"]) * 40) * (ui / 40)
+    low, high = (float(value) for value in np.percentile(np.interp(grid, time, table["pad"]), [1, 99]))
+    return edge_onsets(time, table["pad"], low, high, ui, table["drv_en"] > vdd / 2)
+
+
+def print_window(label, table, devices, onsets, begin, end):
+    """Peak and settled stress, pad range and junction between begin and end."""
+    part = window(table, begin, end)
+    peak = worst_stress(part, devices, part["time"] >= begin)
+    settled = worst_stress(part, devices, settled_mask(part["time"], onsets, begin))
+    print_figure(f"{label}_stress_peak_v", peak.value)
+    print(f"{label} stress peak at {peak.device} {peak.pair} {peak.time * 1e9:.3f} ns")
+    print_figure(f"{label}_stress_settled_v", settled.value)
+    print(f"{label} stress settled worst at {settled.device} {settled.pair} {settled.time * 1e9:.3f} ns")
+    print_figure(f"{label}_pad_margin_v", pad_margin(part, begin))
+    print_figure(f"{label}_junction_min_v", junction_min(part, begin))
+
+
+def burst_at_ready(folder, devices=OUTPUT_STAGE):
+    """burst() with data from the clock edge that raises READY.
+
+    burst() refuses its wake figure here, since VL has no data-free 20 ns
+    before the first data edge. VL at READY against its mean over the burst
+    is given in its place.
+    """
+    burst(folder, devices)
+    meta, table = read_burst(folder, devices)
+    time, vdd = table["time"], meta["vdd"]
+    en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
+    ready_time = first_crossing(time, table["ready"], vdd / 2, en_time, 1)
+    print_figure("ready_ns", (ready_time - en_time) * 1e9)
+
+    edges, _ = crossings(time, table["din"], vdd / 2, en_time, time[-1])
+    data_time = first_data_edge(table, vdd)
+    if edges.size == 0 or edges[0] < data_time:
+        print("measurement failed, data moves before READY, so burst() leaves its first bits out")
+    print_figure("data_after_ready_ns", (data_time - ready_time) * 1e9)
+    burst_vl = mean_over(window(table, data_time, data_time + meta["n_bits"] * meta["ui"]), "vl")
+    print_figure("vl_at_ready_error_mv", (np.interp(ready_time, time, table["vl"]) - burst_vl) * 1e3)
+
+
+def burst_second(folder, devices=OUTPUT_STAGE):
+    """burst() over the whole run, then the wake-up and bit errors of the burst after the second EN."""
+    burst(folder, devices)
+    meta, table = read_burst(folder, devices)
+    time, vdd, ui = table["time"], meta["vdd"], meta["ui"]
+    en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
+    en_low = first_crossing(time, table["en"], vdd / 2, en_time, -1)
+    second = window(table, en_low, time[-1])
+
+    failures = []
+    try:
+        wake = wake_time(second, vdd)
+        print_figure("second_wake_ns", wake.ns)
+        print_figure("second_ready_ns", (wake.ready_time - wake.en_time) * 1e9)
+        print_figure("second_vl_final_v", wake.vl_final)
+        print_figure("en_low_ns", (wake.en_time - en_low) * 1e9)
+        vl_at_en = np.interp(wake.en_time, second["time"], second["vl"])
+        print_figure("second_vl_at_en_error_mv", (vl_at_en - wake.vl_final) * 1e3)
+    except MeasurementError as error:
+        failures.append(f"second wake: {error}")
+
+    data_time = first_data_edge(second, vdd)
+    eye = measure_eye(second["time"], second["vj"], data_time, int(meta["n_bits"]), ui)
+    errors, lag = bit_errors(eye, second["time"], second["din"], ui)
+    print_figure("second_bit_errors", errors)
+    print_figure("second_latency_ui", lag)
+    print_figure("second_swing_vpp", eye.swing)
+    print_figure("second_eye_width_ui", eye.width_ui)
+
+    for failure in failures:
+        print(f"measurement failed, {failure}")
+
+
+def burst_wake(folder, devices=OUTPUT_STAGE):
+    """burst(), then stress, pad and junction from EN rising to the first data edge."""
+    burst(folder, devices)
+    meta, table = read_burst(folder, devices)
+    time, vdd = table["time"], meta["vdd"]
+    en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
+    data_time = first_data_edge(table, vdd)
+    print_window("wake", table, devices, burst_onsets(table, meta, data_time), en_time, data_time)
+
+
+def static(folder, devices=OUTPUT_STAGE):
+    """Stress over a run of static one and static zero, and the drift of YP and XN in each.
+
+    The whole-run figures follow burst(). A phase runs from its DIN edge to
+    the next DIN edge, or to EN falling. Drift is taken from STATIC_SETTLE
+    after the phase starts to its end, and the end levels are the means over
+    its last STATIC_END.
+    """
+    meta, table = read_burst(folder, devices)
+    time, vdd, ui = table["time"], meta["vdd"], meta["ui"]
+    en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
+    one_time = first_crossing(time, table["din"], vdd / 2, en_time, 1)
+    zero_time = first_crossing(time, table["din"], vdd / 2, one_time, -1)
+    en_low = first_crossing(time, table["en"], vdd / 2, zero_time, -1)
+    phases = (("one", one_time, zero_time), ("zero", zero_time, en_low))
+    for label, begin, end in phases:
+        if end - begin < 2 * STATIC_SETTLE:
+            raise MeasurementError(f"the static {label} lasts {(end - begin) * 1e9:.4g} ns")
+
+    high = mean_over(window(table, zero_time - STATIC_END, zero_time), "pad")
+    low = mean_over(window(table, en_low - STATIC_END, en_low), "pad")
+    enabled = table["drv_en"] > vdd / 2
+    onsets = edge_onsets(time, table["pad"], low, high, ui, enabled)
+
+    # WHOLE RUN
+    begin = meta["stress_from"]
+    peak = worst_stress(table, devices, time >= begin)
+    print_figure("stress_peak_v", peak.value)
+    print(f"stress peak at {peak.device} {peak.pair} {peak.time * 1e9:.3f} ns")
+    driven = driven_time(time, enabled, begin)
+    if driven <= 0:
+        raise MeasurementError("DRV_EN is never high after stress_from")
+    share = masked_time(onsets, begin, time[-1]) / driven
+    print_figure("stress_masked_pct", 100 * share)
+    if share > masked_share_limit(ui):
+        raise MeasurementError(f"edge windows cover {100 * share:.3g}% of the driven time")
+    settled = worst_stress(table, devices, settled_mask(time, onsets, begin))
+    print_figure("stress_settled_v", settled.value)
+    print(f"stress settled worst at {settled.device} {settled.pair} {settled.time * 1e9:.3f} ns")
+    print_figure("pad_margin_v", pad_margin(table, begin))
+    print_figure("junction_min_v", junction_min(table, begin))
+    print_figure("edges", len(onsets))
+
+    # EACH STATIC PHASE
+    for label, begin, end in phases:
+        print_figure(f"{label}_us", (end - begin) * 1e6)
+        print_window(label, table, devices, onsets, begin, end)
+        part = window(table, begin, end)
+        mask = settled_mask(part["time"], onsets, begin)
+        for device in devices:
+            print_figure(f"{label}_stress_{device.name.lower()}_v", worst_stress(part, [device], mask).value)
+        tail = window(table, end - STATIC_END, end)
+        quiet = window(table, begin + STATIC_SETTLE, end)
+        for net in ("yp", "xn"):
+            print_figure(f"{label}_{net}_v", mean_over(tail, net))
+            print_figure(f"{label}_{net}_drift_mv", (mean_over(tail, net) - quiet[net][0]) * 1e3)
+            print_figure(f"{label}_{net}_span_mv", float(np.ptp(quiet[net])) * 1e3)
+        print_figure(f"{label}_pad_v", mean_over(tail, "pad"))
+        print_figure(f"{label}_junction_v", mean_over(tail, "vj"))
+        end_stress = worst_stress(tail, devices, tail["time"] >= tail["time"][0])
+        print_figure(f"{label}_stress_end_v", end_stress.value)
+        print(f"{label} stress at its end worst at {end_stress.device} {end_stress.pair}")
+
+
+BENCHES = {"prbs": prbs, "burst": burst, "burst_at_ready": burst_at_ready,
+           "burst_second": burst_second, "burst_wake": burst_wake, "static": static}
 
 
 def main(argv):

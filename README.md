@@ -79,9 +79,15 @@ on every configuration in signoff/):
     make test
 
 `make` alone builds the leaf netlists from the xschem schematics and the
-sequencer's d_cosim library from the RTL. Two recorded runs sit outside CI:
-`make crossed` runs each block's shortest bench at the crossed corners and
-`make mismatch` takes 30 mismatch samples at tt; neither has been recorded yet.
+sequencer's d_cosim library from the RTL. Recorded runs sit outside CI, each
+with its record in doc/:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make crossed` | each block's shortest bench at ss, 0 C with low res and cap, at ff, 85 C, 1.71 V with high res and cap, and the single-edge bench at sf and fs | doc/corners.md |
+| `make mismatch` | 30 mismatch samples at tt of vlmean and the single-edge bench, codes 0 and 15 | doc/corners.md |
+| `make edge_records` | kick timing moved 40 ps each way, de-emphasis against code and weight, a data edge about DRV_EN falling, DVDD current at full tap weight | doc/edge_records.md |
+| `make burst_records` | data from READY, a second wake-up after 20 ns of power-down, full tap weight through wake-up, static one and zero for microseconds | doc/burst_records.md |
 
 One bench at one corner, while designing:
 

@@ -43,7 +43,9 @@ Each carry is a fixed charge, not a timed pulse:
   node K (or J) moves in the same instant as GP (or GN). K falls from VDDH to
   DVDD when GP falls, J rises from 0 to DVDD when GN rises. The kick inverter is
   about twice as strong as the main gate's final stage against its load, so the
-  carry is complete by the time the main device conducts.
+  carry is complete by the time the main device conducts. The PMOS of each
+  kick inverter is a high-threshold device because it is off in power-down,
+  where the standard device leaked up to 10 uA at ff_hot.
 - A MIM capacitor couples K into PC (and J into NC). Its ratio to the gate of
   M2 (M3) sets the depth of the carry, so the depth does not depend on a delay.
 - A replica diode of the cascode (PMOS from DVDD to PC, NMOS from NC to DVDD)
@@ -69,15 +71,19 @@ Each carry is a fixed charge, not a timed pulse:
 
 ## Hand-over
 
-GP and GN come from a matched pair: both shifters are the same capacitor-coupled
-latch, and both take their data from identical gates in the input buffer
-(U = V = not DIN, gated by the delayed enable). The gate drivers are scaled to
-their loads. The device that turns on leads the device that turns off by 5 to
-15 ps in each direction (GP's fall and GN's rise are the faster transitions),
-so the pad is never left floating. The overlap current flows from VDDH through
-the stack into VL for a few picoseconds and is part of the VL charge budget.
-The skew row holds |GP - GN| at the midpoints within 20 ps at every corner. The
-feed-through capacitors CFP and CFN are dropped.
+GP and GN come from a matched pair: both shifters are the same
+capacitor-coupled latch, take their data from identical gates in the input
+buffer (U = V = not DIN, gated by the delayed enable), and drive first driver
+stages of the same size (48 um of gate), so the two shifters see the same load.
+The later driver stages are scaled to their loads. GP leads GN at both edges:
+on a rising pad edge M1 turns on 15 to 19 ps (at the gates' midpoints) before
+M4 turns off, and on a falling pad edge M1 turns off 8 to 17 ps before M4
+turns on. Each gate takes about 30 ps to swing, so the two devices still
+conduct together about the midpoints and the pad is not left floating. The
+overlap current flows from VDDH through the stack into VL for a few
+picoseconds and is part of the VL charge budget. The skew row holds
+|GP - GN| at the midpoints within 20 ps at every corner. The feed-through
+capacitors CFP and CFN are dropped.
 
 ## Level shifters at power-up and power-down
 
@@ -110,8 +116,12 @@ repeated zero, binary weights 1, 2, 4 and 8. Each N leg has a twin from the same
 reference that sinks the same current from VL to VSS, so VL sees no net tap
 charge at any code. The largest N weight stays below the current that M4 can
 sink at code 15 (gate drive DVDD - VL = 1.05 V at tt), so the zero level stays
-within reach. The P-side current returns into DVDD; the net DVDD current at
-EQP = 15 is stated with its figure.
+within reach. The P-side current returns into DVDD. At EQP = EQN = 15 the
+macro returns 4.9 to 6.1 mA into DVDD on average over a run of ones (6.1 to
+7.7 mA while the tap is on) at tt, ss_cold and ff_hot, so the DVDD supply must
+sink that current for as long as a run of ones lasts; with the FFE off DVDD
+sources 1.6 to 3.1 mA (`make dvdd_current`, doc/edge_records.md, schematic of
+commit 4ec1d95).
 
 ## Known limits of this cut
 
@@ -119,16 +129,23 @@ Figures are from the single-edge bench on the schematic at tt, ss_cold and
 ff_hot, codes 0 and 15, FFE off and at EQP = EQN = 15 (see the README for the
 run).
 
-- The peak stress holds the 2.1 V row at every corner, but the settled stress
-  reaches 2.09 V at code 0 against 1.98 V, the pad leaves its rails by up
-  to 50 mV and the junction is forward-biased by up to 40 mV at code 0 (CI run
-  of commit 5025b06).
+- The peak stress holds the 2.1 V row at every locked corner, but the settled
+  stress reaches about 2.09 V at code 0 against 1.98 V, and the pad leaves its
+  rails and the junction is forward-biased by some tens of millivolts at code
+  0 (see the README for the run).
 - At ss_cold, code 15, M4 and M3 have under 1 V of gate drive. M4 sits in its
   own p-well on VL so that at least its threshold carries no body effect; the
   20 to 80% fall still takes about 165 ps there, and the keeper MKP lands YP
   while the pad is still high, so M2's drain is forward-biased into its n-well;
   the single-edge bench reads up to 0.56 V at the hand-over about 2.8 ns after
   DRV_EN rises.
-- The hold, replica and clamp devices on PC and NC see up to 2.24 V at ff_hot.
-- The carry depth is set by a capacitor ratio; the sweep of the kick timing by
-  40 ps each way is not recorded yet.
+- The hold, replica and clamp devices on PC and NC see up to 2.24 V at ff_hot
+  and 2.17 V at sf (doc/corners.md).
+- The carry depth is set by a capacitor ratio, but its timing against the
+  main gate is not free: a kick 28 to 41 ps late (a kit capacitor on K and J)
+  raises the peak stress of M2 at code 0 to 2.43 to 2.48 V, and a kick 17 ps
+  early (kick inverters four times as wide) to 2.17 to 2.25 V, against 2.02
+  to 2.09 V nominal (`make kick_sweep`, doc/edge_records.md).
+- At ss_cold the rising edge has not settled by the second bit of a run, so
+  the P legs cannot de-emphasise the one level there, and the N legs move the
+  zero level by at most 31 mV at any corner (`make deemphasis`).
