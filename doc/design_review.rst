@@ -52,13 +52,14 @@ covers the finding in this release, and says where that is still missing.
        GP and GN, so they hold YP and XN at DVDD as soon as both gates are parked,
        and no separate clamp control crosses into the high domain.
      - Rows stress_peak and stress_settled on the burst bench, which drops EN with
-       data running. The sweep of that edge by 300 ps each way is not recorded yet.
+       data running, and the recorded sweep of a data edge from 300 ps before to
+       300 ps after DRV_EN falls (`make powerdown_sweep`, doc/edge_records.md).
    * - DR-5
      - ss_cold, code 4: the N-side FFE current returns through M4 into VL and lifts
        it by 0.27 V in a six-zero run.
      - serious
      - Each N leg has a twin that sinks the same current from VL to VSS.
-     - A prbs run with EQP = EQN = 15 at ss_cold and ff_hot is not recorded yet.
+     - Rows ffe_bit_errors and ffe_vl_error on the prbs_ffe bench at every corner.
    * - DR-6
      - Any corner, a falling edge: GP feed-through lifts the floating pad 9 to
        13 mV above VDDH, and GN kicks it below VL on rising edges.
@@ -113,8 +114,9 @@ found five more cases. Each was worked through on the first cut as below.
      - Run once on the schematic in a scratch deck at ff_hot with VL = 0.75 V
        (leaves of commit 8903bc6): after 3 us of static
        one XN stays at 1.890 V (M3 |VDS| 1.89 V, M4 1.14 V), and after 3 us of
-       static zero YP stays at 1.890 V. A static run kept as a bench is not built
-       yet and stands on the pending list.
+       static zero YP stays at 1.890 V. Kept as the recorded static_midnode
+       run (`make static_midnode`, doc/burst_records.md): 3 us of each level at
+       ff_hot, code 15, with YP and XN drifting by at most 13 uV.
    * - R2-2
      - Power-down with the host still sending an idle pattern: DRV_EN low parks
        only GP and GN, so input buffers, level shifters and pulse generators keep
@@ -124,9 +126,9 @@ found five more cases. Each was worked through on the first cut as below.
        DRV_EN falls has let the last edge complete. In the precharge block DIN
        enters only a NAND gated by DRV_EN.
      - Row pd_current on the pd bench, which runs with DIN and DPOST toggling at
-       2.5 Gb/s and CLK running: 13.1 uA at ff_hot against 10 uA, schematic, in the
-       CI run of commit 5025b06 (4.82 uA in the run of commit f02e6aa, before the
-       second cut of the transmit path); missed and on the pending list.
+       2.5 Gb/s and CLK running: 6.33 uA at ff_hot against 10 uA, schematic, in the
+       CI run of commit b001f29, after the kick inverters' PMOS became
+       high-threshold devices (13.1 uA in the CI run of commit 5025b06).
    * - R2-3
      - EQN = 15, code 15, DIN = DPOST = 0 during wake-up: the N-leg twins sink
        their current from VL while M4 is off, and hold VL near 0 V against the
@@ -135,9 +137,9 @@ found five more cases. Each was worked through on the first cut as below.
      - The tap decode forces every leg and twin off while DRV_EN is low.
      - Run once on the schematic (leaves of commit 8903bc6) in a scratch deck at
        ff_hot in power-down with every EQ bit high
-       and both inputs toggling: VL's source carried 63 pA. The burst run with
-       EQP = EQN = 15 during wake-up is not built yet and stands on the pending
-       list.
+       and both inputs toggling: VL's source carried 63 pA. The recorded
+       ffe_wake run (`make ffe_wake`, doc/burst_records.md) wakes in 77.4 to
+       77.6 ns at every corner with EQP = EQN = 15 and no bit errors.
    * - R2-4
      - READY rises while VL is still 100 mV off and VL enters its band only later;
        the plan's definition reads the later time and passes, although data-valid
@@ -147,8 +149,10 @@ found five more cases. Each was worked through on the first cut as below.
        20 mV of its final value at READY or leaves that band before the first
        data edge.
      - Tests of the wake-up measurement with VL settling after READY and leaving
-       its band after READY. The burst run with data from READY is not built yet
-       and stands on the pending list.
+       its band after READY. The recorded data_at_ready run (`make
+       data_at_ready`, doc/burst_records.md) sends data from the clock edge that
+       raises READY: VL is within 5 mV of its burst mean at READY and there are
+       no bit errors at any corner.
    * - R2-5
      - A 10 ns EN pulse sets the synchroniser, then the clock gate cuts the edge
        that moves the state, so BIAS_EN can set with the state still OFF and the
@@ -186,9 +190,10 @@ a row below is still missed, it stands on the pending list with its figures.
        as GP, clamped by a replica of M2 and ended by the hold and by a
        clamp from YP (see doc/transmit_scheme.md).
      - Rows edge_stress_peak and edge_stress_settled on the single-edge bench
-       at every corner, codes 0 and 15, FFE off and on. The sweep of the kick
-       timing by 40 ps each way is not recorded yet and stands on the pending
-       list.
+       at every corner, codes 0 and 15, FFE off and on, and the recorded sweep
+       of the kick timing by 40 ps each way (`make kick_sweep`,
+       doc/edge_records.md), which exceeds the peak row and stands on the
+       pending list.
    * - RV-2
      - tt, rising edges: the NC landing acted as a second carry (NC 2.77 V,
        XN 1.96 V) and forward-biased drains on XN.
@@ -335,8 +340,10 @@ findings:
      - The hold PDD is the NOR of DRV_EN and the drive enable delayed by four
        stages, so it engages only after the stage has reached the one state,
        which is also the state the hold forces.
-     - The burst bench drops EN with data running. The sweep of that edge is not
-       recorded yet and stands on the pending list.
+     - The burst bench drops EN with data running, and the recorded sweep of a
+       data edge about DRV_EN falling (`make powerdown_sweep`,
+       doc/edge_records.md): the stage reaches its one state 0.37 to 3.21 ns
+       after DRV_EN falls at every point.
    * - T-6
      - Code 0: the twin has no headroom (VL near 0 V), so the shunt absorbs
        almost all of the N-leg current.
@@ -349,8 +356,9 @@ findings:
      - moderate
      - N range bounded to 2 mA at EQN = 15. A reference from a replica of M4 is
        not built.
-     - Rows ffe_bit_errors at codes 0 and 15. The de-emphasis against code and
-       weight is not recorded yet and stands on the pending list.
+     - Rows ffe_bit_errors at codes 0 and 15, and the recorded de-emphasis
+       against code and weight (`make deemphasis`, doc/edge_records.md), which
+       shows almost no effect on the zero level and stands on the pending list.
    * - T-8
      - The unsigned skew row passed a 19 ps break-before-make; the overlap
        charge went into VL.

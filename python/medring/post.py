@@ -60,10 +60,7 @@ def burst(folder, devices=OUTPUT_STAGE):
 
     failures = []
     try:
-        wake = wake_time(table, vdd)
-        print_figure("wake_ns", wake.ns)
-        print_figure("ready_ns", (wake.ready_time - wake.en_time) * 1e9)
-        print_figure("vl_final_v", wake.vl_final)
+        print_wake(table, vdd)
     except MeasurementError as error:
         failures.append(f"wake: {error}")
 
@@ -82,22 +79,42 @@ def burst(folder, devices=OUTPUT_STAGE):
     low, high = (float(value) for value in np.percentile(np.interp(grid, time, table["pad"]), [1, 99]))
     enabled = table["drv_en"] > vdd / 2
     onsets = edge_onsets(time, table["pad"], low, high, ui, enabled)
-    begin = meta["stress_from"]
+    failure = run_stress(table, devices, onsets, enabled, meta["stress_from"], ui)
+    if failure:
+        failures.append(failure)
+
+    for failure in failures:
+        print(f"measurement failed, {failure}")
+
+
+def print_wake(table, vdd, prefix=""):
+    wake = wake_time(table, vdd)
+    print_figure(f"{prefix}wake_ns", wake.ns)
+    print_figure(f"{prefix}ready_ns", (wake.ready_time - wake.en_time) * 1e9)
+    print_figure(f"{prefix}vl_final_v", wake.vl_final)
+    return wake
+
+
+def run_stress(table, devices, onsets, enabled, begin, ui):
+    """Peak and settled stress, masked share, pad range, junction and edge count from begin on.
+
+    The settled figure is refused when the edge windows cover more of the
+    driven time than PRBS7 edges can (12.6% at 2.5 Gb/s), because spurious
+    onsets would then hide stress; the refusal is returned.
+    """
+    time = table["time"]
     peak = worst_stress(table, devices, time >= begin)
     print_figure("stress_peak_v", peak.value)
     print(f"stress peak at {peak.device} {peak.pair} {peak.time * 1e9:.3f} ns")
-
-    # The settled figure is refused when the edge windows cover more of the
-    # driven time than PRBS7 edges can (12.6% at 2.5 Gb/s), because spurious
-    # onsets would then hide stress.
     driven = driven_time(time, enabled, begin)
     if driven <= 0:
         raise MeasurementError("DRV_EN is never high after stress_from")
     share, limit = masked_time(onsets, begin, time[-1]) / driven, masked_share_limit(ui)
     print_figure("stress_masked_pct", 100 * share)
+    failure = None
     if share > limit:
-        failures.append(f"stress_settled: edge windows cover {100 * share:.3g}% of the driven time, "
-                        f"more than the {100 * limit:.3g}% that PRBS7 data can")
+        failure = (f"stress_settled: edge windows cover {100 * share:.3g}% of the driven time, "
+                   f"more than the {100 * limit:.3g}% that PRBS7 data can")
     else:
         settled = worst_stress(table, devices, settled_mask(time, onsets, begin))
         print_figure("stress_settled_v", settled.value)
@@ -105,9 +122,7 @@ def burst(folder, devices=OUTPUT_STAGE):
     print_figure("pad_margin_v", pad_margin(table, begin))
     print_figure("junction_min_v", junction_min(table, begin))
     print_figure("edges", len(onsets))
-
-    for failure in failures:
-        print(f"measurement failed, {failure}")
+    return failure
 
 
 # RECORDED BURST RUNS
@@ -192,10 +207,7 @@ def burst_second(folder, devices=OUTPUT_STAGE):
 
     failures = []
     try:
-        wake = wake_time(second, vdd)
-        print_figure("second_wake_ns", wake.ns)
-        print_figure("second_ready_ns", (wake.ready_time - wake.en_time) * 1e9)
-        print_figure("second_vl_final_v", wake.vl_final)
+        wake = print_wake(second, vdd, "second_")
         print_figure("en_low_ns", (wake.en_time - en_low) * 1e9)
         vl_at_en = np.interp(wake.en_time, second["time"], second["vl"])
         print_figure("second_vl_at_en_error_mv", (vl_at_en - wake.vl_final) * 1e3)
@@ -249,23 +261,9 @@ def static(folder, devices=OUTPUT_STAGE):
     onsets = edge_onsets(time, table["pad"], low, high, ui, enabled)
 
     # WHOLE RUN
-    begin = meta["stress_from"]
-    peak = worst_stress(table, devices, time >= begin)
-    print_figure("stress_peak_v", peak.value)
-    print(f"stress peak at {peak.device} {peak.pair} {peak.time * 1e9:.3f} ns")
-    driven = driven_time(time, enabled, begin)
-    if driven <= 0:
-        raise MeasurementError("DRV_EN is never high after stress_from")
-    share = masked_time(onsets, begin, time[-1]) / driven
-    print_figure("stress_masked_pct", 100 * share)
-    if share > masked_share_limit(ui):
-        raise MeasurementError(f"edge windows cover {100 * share:.3g}% of the driven time")
-    settled = worst_stress(table, devices, settled_mask(time, onsets, begin))
-    print_figure("stress_settled_v", settled.value)
-    print(f"stress settled worst at {settled.device} {settled.pair} {settled.time * 1e9:.3f} ns")
-    print_figure("pad_margin_v", pad_margin(table, begin))
-    print_figure("junction_min_v", junction_min(table, begin))
-    print_figure("edges", len(onsets))
+    failure = run_stress(table, devices, onsets, enabled, meta["stress_from"], ui)
+    if failure:
+        raise MeasurementError(failure)
 
     # EACH STATIC PHASE
     for label, begin, end in phases:

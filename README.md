@@ -35,35 +35,36 @@ the figures is named under the table.
 | Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
 |---|---|---|---|---|
 | Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.19 Vpp (tt 3.38) | ss_cold | met |
-| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.6325 UI (tt 0.70) | ss_cold | missed |
+| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.63 UI (tt 0.72) | ss_cold | missed |
 | Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
 | Bit errors, PRBS7 with EQP = EQN = 15, codes 0 and 15 | 0 | 0 | every corner | met |
 | Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.6 ns | ss_cold, code 15 | met |
-| Peak device stress, burst | <= 2.1 V | 2.076 V (tt 2.073) | ff_hot, code 0 | met |
-| Settled device stress, burst | <= 1.98 V | 2.076 V (tt 2.073) | ff_hot, code 0 | missed |
-| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.092 V | tt, code 0 | peak met, settled missed |
-| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.24 V | ff_hot, code 15 | missed |
-| Pad within 0 V and VDDH | >= 0 V | -0.070 V (tt -0.015) | ss_cold, code 0 | missed |
-| Junction reverse bias | >= 0 V | -0.059 V (tt -0.010) | ss_cold, code 0 | missed |
-| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.56 V | ss_cold, code 15 | missed |
-| GP against GN at their midpoints | <= 20 ps | 18.1 ps | ss_cold | met |
-| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 16.6 mV | ff_hot, code 0 | met |
-| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 28.9 mV | ff_hot, code 0 | met |
-| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 17.7 mW | tt | met |
-| Power-down current, CLK and data running | <= 10 uA | 13.1 uA | ff_hot | missed |
+| Peak device stress, burst | <= 2.1 V | 2.086 V (tt 2.074) | ff_hot, code 0 | met |
+| Settled device stress, burst | <= 1.98 V | 2.086 V (tt 2.074) | ff_hot, code 0 | missed |
+| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.091 V | tt, code 0 | peak met, settled missed |
+| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.26 V | ff_hot, code 15 | missed |
+| Pad within 0 V and VDDH | >= 0 V | -0.054 V (tt -0.008) | ss_cold, code 0 | missed |
+| Junction reverse bias | >= 0 V | -0.046 V (tt -0.005) | ss_cold, code 0 | missed |
+| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.51 V | ss_cold, code 15 | missed |
+| GP against GN at their midpoints | <= 20 ps | 18.0 ps | ss_cold | met |
+| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 23.4 mV | ff_hot, code 0 | met |
+| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 29.5 mV | ff_hot, code 0 | met |
+| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 18.2 mW | tt | met |
+| Power-down current, CLK and data running | <= 10 uA | 6.33 uA | ff_hot | met |
 | VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 53.0 deg | tt, code 15 | met |
 | Bias start-up to 90% | <= 20 ns | 5.11 ns | ss_cold | met |
-| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0.025) | ss_cold | missed, gates nothing |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0) | every corner | missed, gates nothing |
 | Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
 | Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.34 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Model against transistors, FFE gain (stretch) | | not built | | open |
 
-Every figure is from the CI run of commit 5025b06 on a clean clone with an empty
+Every figure is from the CI run of commit b001f29 on a clean clone with an empty
 HOME (2026-12-20), schematic, whose `signoff run` ended in SIGNOFF OPEN with
-every missed row on signoff/pending. The eye diagrams of the burst bench at tt,
-doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, come from the same
-run. The 4 Gb/s eye collapsed with the second cut of the transmit path (0.65 UI
-at tt before it). doc/cpu_time.md gives the simulation time of each bench,
+22 of 32 spec items passed and every missed row on signoff/pending. The eye
+diagrams of the burst bench at tt, doc/eye_burst_tt_code0.png and
+doc/eye_burst_tt_code15.png, were drawn from the burst runs of the same CI run
+by python/medring/plot.py. The crossed corners and 30 mismatch samples are in doc/corners.md,
+outside CI. doc/cpu_time.md gives the simulation time of each bench,
 doc/design_review.rst the review findings and how each is covered, and
 doc/design_notes.md the failures met and the open design problems.
 

@@ -228,12 +228,16 @@ the CI run named in the README.
   PMOS of the two gate drivers at 3.6 and 2.4 uA, and their first-stage PMOS at
   1.2 uA each; M3 and M4 leak under 1 nA. The two kick PMOS are now
   high-threshold devices.
-- **High-threshold devices in the data path closed the eye.** With the gate
-  drivers' PMOS also high-threshold, every falling pad edge came 45 ps later
-  at tt, the eye crossing moved to 2.88 V and the eye closed to 0.24 UI in a
-  prbs check run. Those devices went back to the standard threshold; only
-  the kick inverters, whose delay does not set the data edge, keep the
-  high threshold.
+- **High-threshold devices in the data path delayed every falling edge.**
+  With the gate drivers' PMOS also high-threshold, every falling pad edge came
+  45 ps later at tt than the rising ones on the single-edge bench, and a prbs
+  check run read an eye of 0.24 UI with its crossing at 2.88 V. Those devices
+  went back to the standard threshold; only the kick inverters, whose delay
+  does not set the data edge, keep the high threshold. How much of the drop
+  to 0.24 UI is the circuit was not settled: the eye measurement takes as
+  crossing the level where the crossings gather most tightly in phase, and
+  with duty-cycle distortion that level can jump towards the upper rail
+  (listed on the pending list).
 - **A high-threshold J kick of the old width gave too shallow a carry on NC.**
   At ff_hot, code 0, NC reached only 2.33 V on the falling edge after a lone
   one, XN fell ahead of the pad and M3's drain-source voltage reached 2.14 V
@@ -257,28 +261,38 @@ YP rises, while the pad has not yet moved.
 ## Open design problems
 
 The rows on the pending list that are still missed, with the circuit behind
-them, as the CI run of commit 5025b06 read them on the schematic. Attempt 3 is
-the second cut of the transmit path.
+them, as the CI run of commit b001f29 read them on the schematic, and what the
+recorded runs outside CI found. Attempt 3 is the second cut of the transmit
+path.
 
-- The pad leaves its rails by up to 70 mV at code 0 (ss_cold) and by 3 to 6 mV
+- The pad leaves its rails by up to 54 mV at code 0 (ss_cold) and by 3 to 6 mV
   at code 15, through the kick and gate feed-through while the hand-over is in
-  progress, and the junction is forward-biased by up to 59 mV at code 0.
-- The settled stress reads up to 2.08 V on the burst bench (ff_hot, code 0) and
-  2.09 V on the single-edge bench (tt, code 0) against 1.98 V, at the rising
-  edge after a lone zero; the peak holds under 2.1 V.
+  progress, and the junction is forward-biased by up to 46 mV at code 0. The
+  excursion depends on the hand-over: with GP leading GN by less (a larger
+  first stage in gatedrv_hi) it grew to 50 mV at tt and 98 mV at ss_cold.
+- The settled stress reads up to 2.09 V on the burst bench (ff_hot, code 0)
+  and on the single-edge bench (tt, code 0) against 1.98 V. It is M2 at the
+  start of a rising edge: YP rises about 2 V above the pad before the pad
+  moves, because M2 needs about 1.1 V from source to gate at the edge current
+  while PC is lifted back towards 1.2 V through M2's gate capacitance. The
+  peak holds under 2.1 V at the locked corners, but not at ss with low res
+  and cap (2.19 V), at sf (2.15 V), in 10 of 30 mismatch samples at tt, or
+  with the kick moved 40 ps either way (doc/corners.md, doc/edge_records.md).
 - At ss_cold, code 15, a drain or well junction on YP, XN or the pad is
-  forward-biased by up to 0.56 V about 2.8 ns after DRV_EN rises, before the
-  first data edge. It is M2's drain: at 3.3 ns the pad stands at 2.50 V over YP,
-  its n-well, at 1.95 V (a check run of the same deck printing each term), so
+  forward-biased by up to 0.51 V about 2.8 ns after DRV_EN rises, before the
+  first data edge. It is M2's drain: the pad stands above YP, its n-well, so
   YP is landed while the slow pad is still high.
-- The devices on NC see up to 2.24 V at ff_hot when the reverse kick meets NC
-  above DVDD.
-- The eye at ss_cold is 0.6325 UI against 0.65 UI: the rising edges spread with
+- The devices on NC see up to 2.26 V at ff_hot when the reverse kick meets NC
+  above DVDD, and 2.17 V at sf.
+- The eye at ss_cold is 0.63 UI against 0.65 UI: the rising edges spread with
   the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
-  closed with the second cut.
-- Power-down current is 13.1 uA at ff_hot against 10 uA: the wider low-domain
-  drivers, the kick inverters and M3 and M4 leak in the one state. A footer
-  switch or high-threshold devices in those stages are the next step.
+  is closed. The eye measurement's choice of crossing level can jump with
+  duty-cycle distortion, so a part of a change in eye width may be the
+  measurement.
+- GP against GN holds 20 ps at every corner (18.0 ps at worst) but not under
+  mismatch: 13 of 60 samples at tt exceed it (sigma 3 ps).
+- The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
+  level by at most 31 mV anywhere (doc/edge_records.md).
 
 ## Sequencer flow
 
