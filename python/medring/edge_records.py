@@ -8,6 +8,11 @@ import re
 import sys
 from pathlib import Path
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from medring.waveform import figures_of, markdown_table  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # LIMITS OF THE SPECIFICATION
@@ -23,7 +28,6 @@ LIMITS = {
     "skew_ps": (20.0, "max"),
 }
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PARAMETER = re.compile(r"^\.param ([a-z_][a-z0-9_]*)=(\S+)$", re.IGNORECASE)
 
 
@@ -46,13 +50,7 @@ class Run:
         self.errors = [line for line in lines if line.startswith("Error") and "measure" not in line]
         if not lines:
             self.errors.append("no log")
-        for line in lines:
-            found = FIGURE.match(line.strip())
-            if found:
-                try:
-                    self.figures[found.group(1)] = float(found.group(2))
-                except ValueError:
-                    pass
+        self.figures.update(figures_of(lines))
 
     def param(self, name):
         return float(self.params[name])
@@ -83,9 +81,7 @@ def cell(name, value, digits=3, scale=1.0):
 
 
 def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    print("\n".join(lines))
+    print(markdown_table(header, rows))
     print()
 
 

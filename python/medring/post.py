@@ -51,11 +51,7 @@ def prbs(folder):
 
 
 def burst(folder, devices=OUTPUT_STAGE):
-    meta = read_record(folder / "meta.txt", ["t_stop", "ui", "n_bits", "stress_from", "vdd"])
-    wave = folder / "wave.dat"
-    nets = device_nets(devices, read_columns(wave))
-    columns = sorted(set(nets) | {"en", "ready", "drv_en", "vl", "pad", "vj", "din", "vddh"})
-    table = read_table(wave, columns, t_stop=meta["t_stop"])
+    meta, table = read_burst(folder, devices)
     time, ui, vdd = table["time"], meta["ui"], meta["vdd"]
 
     failures = []
@@ -85,6 +81,7 @@ def burst(folder, devices=OUTPUT_STAGE):
 
     for failure in failures:
         print(f"measurement failed, {failure}")
+    return meta, table
 
 
 def print_wake(table, vdd, prefix=""):
@@ -180,8 +177,7 @@ def burst_at_ready(folder, devices=OUTPUT_STAGE):
     before the first data edge. VL at READY against its mean over the burst
     is given in its place.
     """
-    burst(folder, devices)
-    meta, table = read_burst(folder, devices)
+    meta, table = burst(folder, devices)
     time, vdd = table["time"], meta["vdd"]
     en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
     ready_time = first_crossing(time, table["ready"], vdd / 2, en_time, 1)
@@ -198,8 +194,7 @@ def burst_at_ready(folder, devices=OUTPUT_STAGE):
 
 def burst_second(folder, devices=OUTPUT_STAGE):
     """burst() over the whole run, then the wake-up and bit errors of the burst after the second EN."""
-    burst(folder, devices)
-    meta, table = read_burst(folder, devices)
+    meta, table = burst(folder, devices)
     time, vdd, ui = table["time"], meta["vdd"], meta["ui"]
     en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
     en_low = first_crossing(time, table["en"], vdd / 2, en_time, -1)
@@ -228,8 +223,7 @@ def burst_second(folder, devices=OUTPUT_STAGE):
 
 def burst_wake(folder, devices=OUTPUT_STAGE):
     """burst(), then stress, pad and junction from EN rising to the first data edge."""
-    burst(folder, devices)
-    meta, table = read_burst(folder, devices)
+    meta, table = burst(folder, devices)
     time, vdd = table["time"], meta["vdd"]
     en_time = first_crossing(time, table["en"], vdd / 2, time[0], 1)
     data_time = first_data_edge(table, vdd)

@@ -5,11 +5,14 @@ Usage: records.py RUN_FOLDER...   (build/signoff/burstrec_BENCH)
 
 import hashlib
 import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from medring.waveform import figures_of, markdown_table  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # COLUMNS OF EACH BENCH
@@ -66,14 +69,10 @@ PHASE_COLUMNS = [
 
 def read_point(folder):
     """Figures, failure lines and run seconds of one run folder."""
-    figures, failures = {}, []
     log = folder / "post.log"
-    for line in log.read_text().splitlines() if log.is_file() else ["measurement failed, no post.log"]:
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-        elif line.startswith("measurement failed"):
-            failures.append(line.removeprefix("measurement failed, "))
+    lines = log.read_text().splitlines() if log.is_file() else ["measurement failed, no post.log"]
+    figures = figures_of(lines)
+    failures = [line.removeprefix("measurement failed, ") for line in lines if line.startswith("measurement failed")]
     deck, run = folder / "run.sp", folder / "run.log"
     seconds = run.stat().st_mtime - deck.stat().st_mtime if deck.is_file() and run.is_file() else math.nan
     return figures, failures, seconds, circuit(folder / "cells.spice")
@@ -99,12 +98,6 @@ def shown(value, digits):
     return f"{value:.{digits}f}"
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def bench_tables(folder):
     out = []
     for bench_folder in sorted((folder / "spec").iterdir()):
@@ -126,10 +119,10 @@ def bench_tables(folder):
             for failure in failures:
                 refused.setdefault(failure, []).append(f"{corner} code {code}")
         out.append(f"### {bench}\n")
-        out.append(table(["Corner", "Code"] + [title for _, title, _ in COLUMNS[bench]] + ["Run (s)", "Circuit"], rows))
+        out.append(markdown_table(["Corner", "Code"] + [title for _, title, _ in COLUMNS[bench]] + ["Run (s)", "Circuit"], rows))
         if phase_rows:
             out.append("")
-            out.append(table(["Corner", "Code", "Phase"] + [title for _, title, _, _ in PHASE_COLUMNS], phase_rows))
+            out.append(markdown_table(["Corner", "Code", "Phase"] + [title for _, title, _, _ in PHASE_COLUMNS], phase_rows))
         if refused:
             out.append("\nRefused measurements:\n")
             for failure, where in refused.items():

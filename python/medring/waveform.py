@@ -1,5 +1,6 @@
 """Reading the waveform tables and run records that the benches write."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -92,3 +93,26 @@ def read_record(path, keys):
     if missing:
         raise MeasurementError(f"{path}: missing keys {missing}")
     return record
+
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def figures_of(lines):
+    """The 'name = number' lines of a log as a dict; a value that is not a number is left out."""
+    figures = {}
+    for line in lines:
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+

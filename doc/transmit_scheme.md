@@ -45,7 +45,9 @@ Each carry is a fixed charge, not a timed pulse:
   about twice as strong as the main gate's final stage against its load, so the
   carry is complete by the time the main device conducts. The PMOS of each
   kick inverter is a high-threshold device because it is off in power-down,
-  where the standard device leaked up to 10 uA at ff_hot.
+  where the standard device leaked up to 10 uA at ff_hot (an operating
+  point of the core with every enable low, schematic, not kept; see
+  doc/design_notes.md).
 - A MIM capacitor couples K into PC (and J into NC). Its ratio to the gate of
   M2 (M3) sets the depth of the carry, so the depth does not depend on a delay.
 - A replica diode of the cascode (PMOS from DVDD to PC, NMOS from NC to DVDD)
@@ -76,9 +78,10 @@ capacitor-coupled latch, take their data from identical gates in the input
 buffer (U = V = not DIN, gated by the delayed enable), and drive first driver
 stages of the same size (48 um of gate), so the two shifters see the same load.
 The later driver stages are scaled to their loads. GP leads GN at both edges:
-on a rising pad edge M1 turns on 15 to 19 ps (at the gates' midpoints) before
-M4 turns off, and on a falling pad edge M1 turns off 8 to 17 ps before M4
-turns on. Each gate takes about 30 ps to swing, so the two devices still
+on a rising pad edge M1 turns on 15 to 18 ps (at the gates' midpoints) before
+M4 turns off, and on a falling pad edge M1 turns off 8 to 15 ps before M4
+turns on (first edge of each kind, single-edge bench, schematic, CI run of
+commit b001f29). Each gate takes about 30 ps to swing, so the two devices still
 conduct together about the midpoints and the pad is not left floating. The
 overlap current flows from VDDH through the stack into VL for a few
 picoseconds and is part of the VL charge budget. The skew row holds
