@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all xschem cosim clean
+.PHONY: all xschem layout extracted cosim clean
 
-all: xschem cosim
+all: xschem layout extracted cosim
 
 # LEAF NETLISTS
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and cuts
@@ -15,6 +15,40 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# DRAWN BLOCKS
+# Each script places its block from the kit's device cells and writes only the
+# GDS. Magic runs from the project's root so that the scripts' paths hold.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# EXTRACTED NETLISTS
+# Magic's extraction of each drawn block through signoff, with each device's
+# fingers merged into one instance so that a transient evaluates it once.
+EXTRACTED := $(patsubst layout/%.tcl,build/extracted/%.merged.spice,$(wildcard layout/*.tcl))
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice python/medring/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	python3 python/medring/merge_fingers.py build/extracted/$*.spice $@
+
+# LAYOUT PICTURES
+# KLayout draws each block with the kit's layer colours into doc/.
+.PHONY: layout_png
+layout_png: layout
+	for gds in $(LAYOUTS); do \
+	    klayout -b -r python/medring/layout_png.py -rd gds=$$gds -rd png=doc/layout_$$(basename $$gds .gds).png \
+	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done
 
 # SEQUENCER FOR D_COSIM
 # vlnggen names its library after the first argument that ends in .v, which is

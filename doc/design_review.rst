@@ -231,8 +231,10 @@ a row below is still missed, it stands on the pending list with its figures.
    * - RV-6
      - Well junctions on YP and XN were missing from the schematic.
      - minor
-     - Estimated well diodes from the kit's junction models in the core level.
-     - Every bench of the core.
+     - Well capacitance estimated in the core level until the output stage was
+       drawn; now extracted with it (M2's n-well on YP to the substrate, the
+       p-wells of M3, M4 and MKP to their deep n-well on VDDH).
+     - Every bench of the core, on the extracted output stage.
    * - RV-7
      - The start-up bench measured against the bias's own final current, so a
        dead bias passed.

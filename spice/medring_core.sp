@@ -14,25 +14,16 @@ xtap TP TN TNB EQP0 EQP1 EQP2 EQP3 EQN0 EQN1 EQN2 EQN3 VBN YP XN VDDH DVDD VL VS
 xreg VLCODE0 VLCODE1 VLCODE2 VLCODE3 VREF BIAS_EN LOOP_EN VL VBN VREFM DVDD VSS vlreg
 xpre_charge PRE_EN LOOP_EN DRV_EN DIN VBN VREFM VL DVDD VSS precharge
 
-* WELL JUNCTIONS
-* Estimates until the output stage is drawn and extracted: M2's n-well on YP
-* over the substrate (about 20 x 20 um) and M3's p-well on XN inside a deep
-* n-well tied to VDDH (about 15 x 20 um), from the kit's junction capacitance
-* per area and perimeter at their reverse bias. The kit's diode models stopped
-* the operating point of some mismatch samples, so the junctions stand as their
-* capacitance.
-cwell_yp YP VSS 50f
-cwell_xn XN VDDH 40f
-
 * WIRE LOADS
+* Routes between blocks, estimated until the core is drawn. The drawn blocks
+* bring their own wiring, and the output stage its well capacitance on YP and
+* XN, from extraction, so YP and XN carry no estimate here.
 cgp GP DVDD 20f
 cgpb GPB DVDD 10f
 cpc PC VSS 20f
 cnc NC VSS 20f
 cgn GN VSS 20f
 cgnb GNB VSS 10f
-cyp YP VSS 20f
-cxn XN VSS 20f
 ctp TP DVDD 5f
 ctn TN VSS 5f
 ctnb TNB VSS 5f

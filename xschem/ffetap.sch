@@ -83,7 +83,7 @@ T {weight 2 select} 900 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MWP1
 L=1
 W=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,7 @@ T {weight 4 select} 1740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MWP2
 L=1
 W=4
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -159,7 +159,7 @@ T {weight 8 select} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MWP3
 L=1
 W=8
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -351,7 +351,7 @@ T {weight 2 select} 900 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=MWN1
 L=1
 W=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -389,7 +389,7 @@ T {weight 4 select} 1740 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MWN2
 L=1
 W=4
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -427,7 +427,7 @@ T {weight 8 select} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 800 0 0 {name=MWN3
 L=1
 W=8
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -68,7 +68,7 @@ T {power-down, PMOS gates to DVDD} 1120 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MK
 L=0.25
 W=18
-nf=4
+nf=9
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -81,7 +81,7 @@ T {keep, 9 units, 0.4 mA} 1480 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MDM
 L=0.25
 W=52
-nf=13
+nf=26
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -107,7 +107,7 @@ T {dummy switch, small drop at 1 mA} 2200 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=MF
 L=0.25
 W=108
-nf=27
+nf=54
 mult=1
 model=pfet_01v8
 spiceprefix=X
