@@ -98,7 +98,7 @@ burst: all
 	    code=$${folder##*vl_code_}; code=$${code%%.*}; \
 	    echo "plot $$folder"; \
 	    python3 python/medring/plot.py $$folder doc/eye_burst_tt_code$$code.png \
-	        "burst bench, tt, VL code $$code, schematic"; \
+	        "burst bench, tt, VL code $$code, drawn blocks extracted"; \
 	done
 
 # RECORDED RUNS OUTSIDE CI

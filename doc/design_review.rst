@@ -274,6 +274,8 @@ a row below is still missed, it stands on the pending list with its figures.
      - serious
      - KLU in vlmean only, its operating point with the loop on, a shorter
        lead-in checked against 80 ns, fewer static devices in the DAC tree.
+       The drawn blocks' extracted netlists have their fingers merged, one
+       instance per device.
      - doc/cpu_time.md from the CI run.
    * - RV-14
      - The leaf schematics were written by a generator; the single-edge deck used

@@ -26,45 +26,59 @@ and its known limits are in doc/transmit_scheme.md.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves with junction areas and
-estimated wire loads, hand-written SPICE above them), simulated in ngspice by
-`signoff run signoff/medring.toml`. No block is drawn yet, so no figure comes from
-an extracted layout, and the Python model is not built yet. The run that made
-the figures is named under the table.
+Every figure below comes from ngspice through `signoff run`, in the CI run
+named under the tables. The output stage, the FFE tap and the precharge are
+drawn (layout/, doc/layout.md) and simulated from their extracted layouts
+(capacitance only, each device's fingers merged); every other block is
+simulated from its schematic (xschem leaves with junction areas, hand-written
+SPICE above them with estimated wire loads between blocks). signoff prints
+such mixed rows as "on the schematic". The Python model is not built yet.
 
 | Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
 |---|---|---|---|---|
 | Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.19 Vpp (tt 3.38) | ss_cold | met |
-| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.63 UI (tt 0.72) | ss_cold | missed |
+| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.628 UI (tt 0.683) | ss_cold | missed |
 | Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
 | Bit errors, PRBS7 with EQP = EQN = 15, codes 0 and 15 | 0 | 0 | every corner | met |
-| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.6 ns | ss_cold, code 15 | met |
-| Peak device stress, burst | <= 2.1 V | 2.086 V (tt 2.074) | ff_hot, code 0 | met |
-| Settled device stress, burst | <= 1.98 V | 2.086 V (tt 2.074) | ff_hot, code 0 | missed |
-| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.091 V | tt, code 0 | peak met, settled missed |
-| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.26 V | ff_hot, code 15 | missed |
-| Pad within 0 V and VDDH | >= 0 V | -0.054 V (tt -0.008) | ss_cold, code 0 | missed |
-| Junction reverse bias | >= 0 V | -0.046 V (tt -0.005) | ss_cold, code 0 | missed |
-| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.51 V | ss_cold, code 15 | missed |
-| GP against GN at their midpoints | <= 20 ps | 18.0 ps | ss_cold | met |
-| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 23.4 mV | ff_hot, code 0 | met |
-| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 29.5 mV | ff_hot, code 0 | met |
-| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 18.2 mW | tt | met |
+| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.7 ns | ss_cold, code 0 | met |
+| Peak device stress, burst | <= 2.1 V | 2.037 V (tt 2.005) | ff_hot, code 0 | met |
+| Settled device stress, burst | <= 1.98 V | 2.037 V (tt 2.005) | ff_hot, code 0 | missed |
+| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.024 V | tt, code 0 | peak met, settled missed |
+| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.233 V | ff_hot, code 15 | missed |
+| Pad within 0 V and VDDH | >= 0 V | -0.048 V (tt -0.015) | ss_cold, code 0 | missed |
+| Junction reverse bias | >= 0 V | -0.041 V (tt -0.012) | ss_cold, code 0 | missed |
+| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.52 V | ss_cold, code 15 | missed |
+| GP against GN at their midpoints | <= 20 ps | 17.0 ps | ss_cold | met |
+| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 27.5 mV | ff_hot, code 0 | met |
+| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 30.8 mV | ff_hot, code 0 | met |
+| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 19.1 mW | tt | met |
 | Power-down current, CLK and data running | <= 10 uA | 6.33 uA | ff_hot | met |
-| VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 53.0 deg | tt, code 15 | met |
-| Bias start-up to 90% | <= 20 ns | 5.11 ns | ss_cold | met |
-| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (tt 0) | every corner | missed, gates nothing |
+| VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 52.9 deg | tt, code 15 | met |
+| Bias start-up to 90% | <= 20 ns | 5.13 ns | ss_cold | met |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (ss_cold 0.22) | tt | missed, gates nothing |
 | Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
 | Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.34 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Model against transistors, FFE gain (stretch) | | not built | | open |
 
-Every figure is from the CI run of commit b001f29 on a clean clone with an empty
-HOME (2026-12-20), schematic, whose `signoff run` ended in SIGNOFF OPEN with
-22 of 32 spec items passed and every missed row on signoff/pending. The eye
-diagrams of the burst bench at tt, doc/eye_burst_tt_code0.png and
-doc/eye_burst_tt_code15.png, were drawn from the burst runs of the same CI run
-by python/medring/plot.py. The crossed corners and 30 mismatch samples are in doc/corners.md,
-outside CI. doc/cpu_time.md gives the simulation time of each bench,
+Each drawn block also has a configuration of its own, DRC clean in Magic and
+the kit's KLayout deck, matched in LVS, and one row of the block alone from
+its extracted layout:
+
+| Block | Row | Limit | Worst | At | Status |
+|---|---|---|---|---|---|
+| outstage | Stack resistance at the pad, larger half, contacts and straps extracted | <= 60 ohm | 72.0 ohm (tt 62.9) | ss_cold | missed |
+| ffetap | Full-scale tap current against 15 least weights | <= 0.5 LSB | 7.0 LSB (tt 5.1) | ff_hot, VL 0.75 V | missed |
+| precharge | Fast precharge current into VL | >= 1.5 mA | 1.66 mA (tt 2.22) | ss_cold, VL 0.7 V | met |
+
+Every figure is from the CI run of commit cac59ed on a clean clone with an
+empty HOME (2026-12-20), whose `signoff run` on signoff/medring.toml ended in
+SIGNOFF OPEN with 22 of 32 spec items passed, on signoff/outstage.toml and
+signoff/ffetap.toml in SIGNOFF OPEN, and on signoff/precharge.toml in SIGNOFF
+PASS, with every missed row on signoff/pending. The eye diagrams of the burst
+bench at tt, doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, were
+drawn from the burst runs of the same CI run by python/medring/plot.py. The crossed corners and 30 mismatch samples in
+doc/corners.md, outside CI, are of the schematic of commit 4ec1d95.
+doc/cpu_time.md gives the simulation time of each bench,
 doc/design_review.rst the review findings and how each is covered, and
 doc/design_notes.md the failures met and the open design problems.
 
@@ -79,8 +93,10 @@ on every configuration in signoff/):
 
     make test
 
-`make` alone builds the leaf netlists from the xschem schematics and the
-sequencer's d_cosim library from the RTL. Recorded runs sit outside CI, each
+`make` alone builds the leaf netlists from the xschem schematics, the layouts
+of the drawn blocks from their Magic scripts (build/layout), their extracted
+netlists (build/extracted) and the sequencer's d_cosim library from the RTL.
+`make layout_png` redraws the layout pictures in doc/. Recorded runs sit outside CI, each
 with its record in doc/:
 
 | Target | Runs | Record |
@@ -96,7 +112,8 @@ One bench at one corner, while designing:
 
 ## Tools
 
-The project needs ngspice (45, with XSPICE and d_cosim), xschem, Verilator 5,
+The project needs ngspice (45, with XSPICE and d_cosim), xschem, Magic, Netgen,
+KLayout, Verilator 5,
 Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy
 and pytest (matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command, which runs the
@@ -110,10 +127,11 @@ open, with its reason.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, one block a file |
+| layout/ | Magic Tcl, one script per drawn block, and the setup of their extraction for the core |
 | spice/ | predriver, vlreg, medring_core and medring, with the wire-load estimates |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one per row group, with the ring model, the PRBS7 source and the static pins; runs/ holds the configurations of the recorded runs |
-| python/medring/ | waveform measurements (eye, bit errors, stress, wake-up) and plots |
+| python/medring/ | waveform measurements (eye, bit errors, stress, wake-up), plots and the merging of extracted fingers |
 | tests/ | pytest, with the inputs we write in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | the sign-off configurations (medring and one per drawn block), the locked limits copy and the pending list |
 | doc/ | design review table, design notes, recorded runs and plots |

@@ -1,32 +1,42 @@
 # Simulation time
 
-We measured the time of every bench run in the CI run of commit b001f29 on a
-clean clone with an empty HOME (2026-12-20, 8 cores, one ngspice thread a run,
-schematic netlists). Each ngspice run is single-threaded, so its wall time from
-deck to last output (the run folder's run.sp to its run.log) stands for its CPU
-time. Eight runs shared the machine at once, so these figures are somewhat
-above those of an unloaded core.
+We measured the time of every bench run in the CI run of commit cac59ed on a
+clean clone with an empty HOME (2026-12-20, 8 cores, one ngspice thread a run),
+with outstage, ffetap and precharge extracted from their layouts and every
+other block from its schematic. Each ngspice run is single-threaded, so its
+wall time from deck to last output (the run folder's run.sp to its run.log)
+stands for its CPU time. Eight runs shared the machine at once, so these
+figures are somewhat above those of an unloaded core.
 
 | Bench | Runs a pass | Seconds a run | Seconds a pass |
 |---|---|---|---|
-| vlmean (16 codes, 3 mismatch samples, 3 corners) | 144 | 34 (mean), 46 (max) | 4,956 |
-| burst | 6 | 254 to 278 | 1,603 |
-| prbs, 2.5 Gb/s | 3 | 263 to 296 | 851 |
-| prbs, 4 Gb/s | 3 | 160 to 198 | 530 |
-| prbs_ffe, EQP = EQN = 15 | 6 | 221 to 254 | 1,430 |
-| pd | 1 | 215 | 215 |
-| seqflow (the kit's stock flow) | 1 | 160 | 160 |
-| edge | 12 | 8 to 14 | 124 |
-| startup | 3 | 15 to 19 | 52 |
-| loop (AC) | 9 | 2 to 4 | 28 |
-| seqbench (Icarus) | 1 | 19 | 19 |
+| vlmean (16 codes, 3 mismatch samples, 3 corners) | 144 | 42 (mean), 50 (max) | 6,029 |
+| prbs_ffe, EQP = EQN = 15 | 6 | 269 to 311 | 1,722 |
+| burst | 6 | 244 to 261 | 1,521 |
+| prbs, 2.5 Gb/s | 3 | 256 to 269 | 782 |
+| prbs, 4 Gb/s | 3 | 210 to 228 | 664 |
+| pd | 1 | 265 | 265 |
+| edge | 12 | 9 to 17 | 162 |
+| startup | 3 | 21 to 23 | 65 |
+| loop (AC) | 9 | 3 to 5 | 32 |
 
-The whole `.ci/run` took 23 minutes 28 seconds of wall time and 156
-CPU-minutes (`time`: real 23m28.4s, user 156m24s), of which `signoff run`'s
-spec stage took 1,369 s. That is under the 40-minute ceiling with every row,
-code, mismatch sample and corner of the configuration in. vlmean is still the
-largest share (about 45% of the bench seconds), then burst and the two PRBS
-benches.
+The three configurations of the drawn blocks (signoff/outstage.toml,
+signoff/ffetap.toml, signoff/precharge.toml) took about 30 s each: Magic's and
+KLayout's DRC about 10 s, LVS and extraction a few seconds, their one-row
+benches (operating points at three corners) a few seconds, and the layout
+fault of the output stage 5 s.
+
+The whole `.ci/run` took 28 minutes 5 seconds of wall time and 191
+CPU-minutes (`time`: real 28m5.2s, user 191m19s), of which `signoff run`'s
+spec stage of medring took 1,574 s. That is under the 40-minute ceiling with
+every row, code, mismatch sample and corner of the configuration in. The
+schematic-only pass of commit b001f29 took 23 minutes 28 seconds and 156
+CPU-minutes; the difference is the extracted wiring capacitance and the
+dummy devices of the drawn blocks. Magic's
+netlists as written, one instance per finger, took a vlmean run from 34 s to
+about 90 s and a burst run from 260 s to about 640 s in a check run, which
+would have taken a pass well past 40 minutes, so `make extracted` merges each
+device's fingers into one instance.
 
 What made the pass shorter than in the first landing (72 minutes of wall time
 for commit 8903bc6): vlmean uses the KLU solver, starts its window 40 ns after

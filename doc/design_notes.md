@@ -261,17 +261,20 @@ YP rises, while the pad has not yet moved.
 ## Open design problems
 
 The rows on the pending list that are still missed, with the circuit behind
-them, as the CI run of commit b001f29 read them on the schematic, and what the
-recorded runs outside CI found. Attempt 3 is the second cut of the transmit
+them, as the CI run of commit cac59ed read them with the output stage, the tap
+and the precharge extracted (the CI run of commit b001f29, schematic only, in
+parentheses), and what the recorded runs outside CI found. Attempt 3 is the second cut of the transmit
 path.
 
-- The pad leaves its rails by up to 54 mV at code 0 (ss_cold) and by 3 to 6 mV
-  at code 15, through the kick and gate feed-through while the hand-over is in
-  progress, and the junction is forward-biased by up to 46 mV at code 0. The
+- The pad leaves its rails by up to 48 mV (54 mV) at code 0 (ss_cold) and by 4
+  to 6 mV at code 15, through the kick and gate feed-through while the
+  hand-over is in progress, and the junction is forward-biased by up to 41 mV
+  (46 mV) at code 0. The
   excursion depends on the hand-over: with GP leading GN by less (a larger
   first stage in gatedrv_hi) it grew to 50 mV at tt and 98 mV at ss_cold.
-- The settled stress reads up to 2.09 V on the burst bench (ff_hot, code 0)
-  and on the single-edge bench (tt, code 0) against 1.98 V. It is M2 at the
+- The settled stress reads up to 2.04 V (2.09 V) on the burst bench (ff_hot,
+  code 0) and 2.02 V (2.09 V) on the single-edge bench (tt, code 0) against
+  1.98 V. It is M2 at the
   start of a rising edge: YP rises about 2 V above the pad before the pad
   moves, because M2 needs about 1.1 V from source to gate at the edge current
   while PC is lifted back towards 1.2 V through M2's gate capacitance. The
@@ -279,17 +282,17 @@ path.
   and cap (2.19 V), at sf (2.15 V), in 10 of 30 mismatch samples at tt, or
   with the kick moved 40 ps either way (doc/corners.md, doc/edge_records.md).
 - At ss_cold, code 15, a drain or well junction on YP, XN or the pad is
-  forward-biased by up to 0.51 V about 2.8 ns after DRV_EN rises, before the
+  forward-biased by up to 0.52 V (0.51 V) about 2.8 ns after DRV_EN rises, before the
   first data edge. It is M2's drain: the pad stands above YP, its n-well, so
   YP is landed while the slow pad is still high.
-- The devices on NC see up to 2.26 V at ff_hot when the reverse kick meets NC
-  above DVDD, and 2.17 V at sf.
-- The eye at ss_cold is 0.63 UI against 0.65 UI: the rising edges spread with
+- The devices on NC see up to 2.23 V (2.26 V) at ff_hot when the reverse kick
+  meets NC above DVDD, and 2.17 V at sf.
+- The eye at ss_cold is 0.628 UI (0.63 UI) against 0.65 UI: the rising edges spread with
   the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
   is closed. The eye measurement's choice of crossing level can jump with
   duty-cycle distortion, so a part of a change in eye width may be the
   measurement.
-- GP against GN holds 20 ps at every corner (18.0 ps at worst) but not under
+- GP against GN holds 20 ps at every corner (17.0 ps at worst) but not under
   mismatch: 13 of 60 samples at tt exceed it (sigma 3 ps).
 - The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
   level by at most 31 mV anywhere (doc/edge_records.md).
@@ -360,3 +363,49 @@ on a fixed delay is thin. What it taught us:
 The single-edge deck of the first landing fed the pulse generators through
 ideal delay lines and took VL from an ideal source. It is replaced by the
 single-edge bench of the second cut, which runs the whole core.
+
+## Drawn blocks
+
+Check runs of the single-edge and burst benches on the tree of commit cac59ed
+before its carry change, with outstage, ffetap and precharge extracted
+(capacitance only), unless a line says otherwise.
+
+- **Peak stress rose above 2.1 V with the drawn output stage.** The single-edge
+  bench read 2.110 V at tt, code 0 (2.091 V on the schematic) and the burst
+  2.101 V at ff_hot, code 0 (2.086 V), on M2 at the start of a rising edge.
+  The gate strips of M2's fingers lie beside its source strips, so the
+  extraction adds 17 fF from YP to PC, and YP rising lifts PC further before
+  the pad moves. With that one capacitor taken out of the netlist the bench
+  read 2.097 V. The carry capacitor of pulsegen_hi was widened from 18 x 18 to
+  19.5 x 19.5 um (0.65 to 0.76 pF). Worst single-edge peak over the three
+  corners against its side: 18 um 2.110 V (tt), 19 um 2.053 V (tt), 19.5 um
+  2.024 V (tt; ff_hot 2.021 V), 20.5 um 2.041 V (ff_hot), 21.5 um 2.060 V,
+  22.5 um 2.078 V (ff_hot). At 19.5 um the burst read 2.037 V at ff_hot and
+  2.005 V at tt, code 0, the ss_cold eye 0.628 UI, and no other edge row moved
+  by more than 15 mV. The settled row is still missed (2.02 V).
+- **Half-length contacts on M2 made it worse.** With M2's source and drain
+  metal on 40% of each finger, the pad to YP coupling fell from 53 to 27 fF
+  and the peak rose from 2.110 to 2.121 V, because that coupling helps the pad
+  follow YP. Taking all of it out of the netlist gave 2.134 V. Every finger of
+  the stack keeps contacts and metal along its whole width.
+- **Magic's netlist cost 2.5 times the simulation time.** It has one instance
+  per finger, 444 transistors where the three schematics have 83, and a
+  vlmean run took 90 s instead of 34 s, a burst run 640 s instead of 260 s,
+  which would have taken a CI pass past 40 minutes. `make extracted` merges
+  the fingers of each device into one instance with m, keeping the sum of
+  its junction areas and perimeters and every wiring capacitor. The
+  single-edge bench read the same figures to five digits either way.
+- **The stack's resistance misses 60 ohm once drawn.** The schematic gives
+  60.9 ohm (pull-up) and 63.2 ohm (pull-down at code 15) at ss_cold; with the
+  layout's resistance extracted the pull-up is 72.0 ohm at ss_cold and 62.9
+  ohm at tt (signoff/outstage.toml). About 8 ohm sits between VDDH and M1 and
+  7 ohm at YP, mostly the diffusion contacts, which the metal cannot remove.
+  M1 and M2 must widen, which moves the carry, the skew and the stress, so it
+  is left for the next cut of the stack.
+- **The tap DACs compress at full weight.** The weight legs sum to 15 units,
+  but the mirror diodes MND (P side) and MNPD (N side) carry the full leg
+  current at 1.2 to 1.6 V of gate drive, and the outputs MPO and MNO leave
+  saturation, so full weight gives only 8 to 11.6 least weights
+  (signoff/ffetap.toml, 3.4 to 7.0 short of 15). This is the same weakness
+  that keeps the de-emphasis small in doc/edge_records.md; the diodes and
+  outputs must widen together.

@@ -24,9 +24,23 @@ Each block has a configuration of kind analog (signoff/outstage.toml,
 signoff/ffetap.toml, signoff/precharge.toml) that runs Magic's full rules and
 the kit's KLayout deck, the LVS match and the extraction, and holds one row of
 the block alone at tt, ss_cold and ff_hot. The same layouts are named in
-signoff/medring.toml, so every bench of the core simulates them extracted.
-Areas, wiring capacitance and matched counts are those of `signoff run` on each
-block's configuration in the CI run named in the README.
+signoff/medring.toml, so every bench of the core simulates them extracted:
+`make extracted` has signoff extract each block (layout/extract.toml,
+capacitance only) and merges each device's fingers into one instance, which
+signoff checks against the schematic and Magic's capacitance before it
+simulates it.
+Areas, wiring capacitance, matched counts and the rows below are those of
+`signoff run` on each block's configuration in the CI run of commit cac59ed
+(clean clone, empty HOME, 2026-12-20), from the extracted layouts.
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| outstage | stack resistance, larger half (resistance extracted) | <= 60 ohm | 62.9 | 72.0 | 56.6 |
+| ffetap | full-scale tap current short of 15 least weights, worse of P and N | <= 0.5 LSB | 5.14 | 4.73 | 6.99 |
+| precharge | fast current into VL, VL at 0 and 0.7 V, least | >= 1.5 mA | 2.22 | 1.66 | 3.39 |
+
+The first two are missed and listed in signoff/pending with their causes
+(doc/design_notes.md, "Drawn blocks").
 
 ### outstage
 
@@ -95,4 +109,5 @@ code 0 with its resistance extracted and 2.10 V with capacitance only.
 
 tests/faults/outstage_no_gate_via.patch leaves out the via1 under M2's gate
 joiner, so M2's gate floats. It is a [[fault]] of signoff/outstage.toml and
-must fail lvs.
+must fail lvs; in the CI run of commit cac59ed lvs found 14 nets in the
+layout against 13, with PC short of one gate.
