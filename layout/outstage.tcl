@@ -97,6 +97,15 @@ proc tie {kind x y w nf side top} {
 # FLOORPLAN
 # Rows from the bottom: M4, then M3 beside MKP, in one deep n-well whose
 # p-wells are split by n-well strips; then M2 and M1, each in its own n-well.
+
+# Fingers of 5 um and MIM sides
+set nf1 30
+set nf2 65
+set nf3 38
+set nf4 48
+set cfp_side 12.8
+set cfn_side 10.2
+
 set ring 3.37                           ;# nfet guard ring above centre, 5 um fingers
 set well 3.595                          ;# pfet n-well above centre, 5 um fingers
 set gap 0.4                             ;# p-tap to n-well
@@ -112,42 +121,44 @@ set dn_bot [expr {$y4 - $ring - $gap - $dn_in}]
 set y2 [expr {$dn_top + $dn_space + $well}]
 set y1 [expr {$y2 + 2 * $well + $nw_space}]
 set ykn [expr {$y1 + 0.17}]                ;# n-well bottoms level with M1's
-set xkn [expr {23 * 0.24 + 0.835 + $nw_space + 6 * 0.24 + 0.835}]
-set xkp [expr {32 * 0.24 + 0.655 + 2 * $gap + $strip + 5 * 0.24 + 0.655}]
-set dn_left [expr {-40 * 0.24 - 0.655 - $gap - $dn_in}]
+set xkn [expr {$nf1 * 0.24 + 0.835 + $nw_space + 6 * 0.24 + 0.835}]
+set xkp [expr {$nf3 * 0.24 + 0.655 + 2 * $gap + $strip + 5 * 0.24 + 0.655}]
+set dn_left [expr {-$nf4 * 0.24 - 0.655 - $gap - $dn_in}]
 set dn_right [expr {$xkp + 5 * 0.24 + 0.655 + $gap + $dn_in + 0.5}]
 
 # Plate half widths
-foreach {name nf} {1 23 2 50 3 32 4 40} {
-    set p$name [expr {$nf * 0.24 + 0.2}]
+foreach name {1 2 3 4} {
+    set p$name [expr {[set nf$name] * 0.24 + 0.2}]
 }
 
 # Outline and the pad strap's height at the left edge
-set x_left -27.6
-set x_right 25.6
+set x_left -32.8                        ;# room for CFP up to 12.8 um
+set x_right 27.1
 set y_bot -8.0
 set y_top 37.0
 set pad_lo 9.8
 set pad_hi 16.4
 
 # DEVICES
-mos pfet m1 0 $y1 5 23
-mos pfet m2 0 $y2 5 50
-mos nfet m3 0 $y3 5 32
-mos nfet m4 0 $y4 5 40
+mos pfet m1 0 $y1 5 $nf1
+mos pfet m2 0 $y2 5 $nf2
+mos nfet m3 0 $y3 5 $nf3
+mos nfet m4 0 $y4 5 $nf4
 mos nfet mkp $xkp $ykp 5.2 5
 
 # MKN's 32 um does not split into six fingers on the 5 nm grid; 5.34 um
 # fingers give 32.04 um, well inside LVS's 1%.
 mos pfet mkn $xkn $ykn 5.34 6
 
-# MIM bottom plates keep 1.4 um from unrelated m3 (capm.11).
-set xcp [expr {-$p2 - 1.1 - 6.53}]
-set ycp [expr {$pad_hi + 1.4 + 5.8}]
-set xcn [expr {-$p2 - 1.1 - 5.43}]
-set ycn [expr {$pad_lo - 1.4 - 4.7}]
-place cap_mim_m3_1 cfp $xcp $ycp w 11.2 l 11.2
-place cap_mim_m3_1 cfn $xcn $ycn w 9.0 l 9.0
+# MIM bottom plates keep 1.4 um from unrelated m3 (capm.11). Each cell is
+# pinned at its corner by the stack and the pad strap, so a larger side grows
+# toward the left edge; the kit's cell is side + 1.86 um wide, side + 0.4 um tall.
+set xcp [expr {-$p2 - 1.1 - ($cfp_side + 1.86) / 2}]
+set ycp [expr {$pad_hi + 1.4 + ($cfp_side + 0.4) / 2}]
+set xcn [expr {-$p2 - 1.1 - ($cfn_side + 1.86) / 2}]
+set ycn [expr {$pad_lo - 1.4 - ($cfn_side + 0.4) / 2}]
+place cap_mim_m3_1 cfp $xcp $ycp w $cfp_side l $cfp_side
+place cap_mim_m3_1 cfn $xcn $ycn w $cfn_side l $cfn_side
 
 # DEEP N-WELL
 # The ring is 0.5 um wider on the right to hold the VDDH tap beside MKP's gate joiner.
@@ -179,7 +190,7 @@ rect mcon $xvss-0.085 $y4-6.0 $xvss+0.085 $y4+6.0
 rect m1 $xvss-0.25 $y4-6.1 $xvss+0.25 $y4+6.1
 
 # STACK
-foreach {y nf kind drain} [list $y1 23 pfet -1 $y2 50 pfet -1 $y3 32 nfet 1 $y4 40 nfet 1] {
+foreach {y nf kind drain} [list $y1 $nf1 pfet -1 $y2 $nf2 pfet -1 $y3 $nf3 nfet 1 $y4 $nf4 nfet 1] {
     bands 0 $y 5 $nf $drain 3
     tie $kind 0 $y 5 $nf [expr {-$drain}] 3
 }
@@ -215,10 +226,10 @@ tie nfet $xkp $ykp 5.2 5 -1 2
 rect m2 $xkp-1.5 $ykp-3.77 $xkp+1.5 $ykp-0.5
 
 # GATES
-set j1 [gates pfet 0 $y1 5 23]
-set j2 [gates pfet 0 $y2 5 50]
-set j3 [gates nfet 0 $y3 5 32]
-set j4 [gates nfet 0 $y4 5 40]
+set j1 [gates pfet 0 $y1 5 $nf1]
+set j2 [gates pfet 0 $y2 5 $nf2]
+set j3 [gates nfet 0 $y3 5 $nf3]
+set j4 [gates nfet 0 $y4 5 $nf4]
 set jkn [gates pfet $xkn $ykn 5.34 6]
 set jkp [gates nfet $xkp $ykp 5.2 5]
 

@@ -50,10 +50,10 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=DVDD}
 T {kick, falls with GP from the same GPB; twice GP's pull-down so the carry is complete as M1 conducts} 480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CC model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=K}
 C {lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=PC}
-T {carry charge, 0.76 pF against about 0.4 pF on PC, sized on the drawn output stage, whose gate strips add 17 fF from YP to PC} 900 40 0 0 0.2 0.2 {}
+T {carry charge, 0.8 pF for M2 of 325 um, sized on the drawn output stage, whose gate strips add 21 fF from YP to PC} 900 40 0 0 0.2 0.2 {}
 T {LEVEL AND RESTORE} 0 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MD
 L=0.15

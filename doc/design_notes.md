@@ -407,5 +407,12 @@ before its carry change, with outstage, ffetap and precharge extracted
   current at 1.2 to 1.6 V of gate drive, and the outputs MPO and MNO leave
   saturation, so full weight gives only 8 to 11.6 least weights
   (signoff/ffetap.toml, 3.4 to 7.0 short of 15). This is the same weakness
-  that keeps the de-emphasis small in doc/edge_records.md; the diodes and
-  outputs must widen together.
+  that keeps the de-emphasis small in doc/edge_records.md. Three attempts on
+  the schematic, with the block's own bench at the three corners: the mirror
+  devices MND, MPO, MNPD, MNO and MTM at L = 0.25 um instead of 0.5 um, 3.4
+  to 6.0 short (at L = 0.15 um 2.7 to 9.1); the mirror diodes and their
+  outputs four times as wide, 2.3 to 5.4 short; and with the switches MPS and
+  MNS also 2.5 times as wide, 1.8 to 3.4 short. At full weight every mirror of
+  the chain, MPD and MPM included, runs at a current density that leaves too
+  little headroom from YP to DVDD for 13.5 mA, so the tap needs a new current
+  plan, and wider switches would load YP and XN. None was taken.
