@@ -50,13 +50,12 @@ xdut tp tn tnb eqp0 eqp1 eqp2 eqp3 eqn0 eqn1 eqn2 eqn3 vbn yp xn vddh dvdd vl vs
 set num_threads=1
 
 * LEAST WEIGHT
+* The P tap draws from YP, the N tap pushes into XN, the twin draws from VL.
 op
-let current = i(vyp)
+let current = -i(vyp)
 set ip1 = $&current
-let current = -i(vxn)
+let current = i(vxn)
 set in1 = $&current
-let current = i(vvl)
-set it1 = $&current
 
 * FULL SCALE
 alter vp1 dc = vd
@@ -66,20 +65,23 @@ alter vn1 dc = vd
 alter vn2 dc = vd
 alter vn3 dc = vd
 op
-let ip15 = i(vyp)
-let in15 = -i(vxn)
-let it15 = i(vvl)
+let ip15 = -i(vyp)
+let in15 = i(vxn)
+let it15 = -i(vvl)
 
 * ERRORS IN LEAST WEIGHTS
 let p_error = abs(ip15 / $ip1 - 15)
 let n_error = abs(in15 / $in1 - 15)
 let twin_ratio = it15 / in15
 let leg_error = max(p_error, n_error)
-echo "tap_p_lsb_ua = $ip1"
-echo "tap_n_lsb_ua = $in1"
-echo "tap_p_full_ua = $&ip15"
-echo "tap_n_full_ua = $&in15"
-echo "twin_full_ua = $&it15"
+let p_lsb_ma = 1000 * $ip1
+let n_lsb_ma = 1000 * $in1
+let p_full_ma = 1000 * ip15
+let n_full_ma = 1000 * in15
+echo "tap_p_lsb_ma = $&p_lsb_ma"
+echo "tap_n_lsb_ma = $&n_lsb_ma"
+echo "tap_p_full_ma = $&p_full_ma"
+echo "tap_n_full_ma = $&n_full_ma"
 echo "twin_ratio = $&twin_ratio"
 echo "leg_error_lsb = $&leg_error"
 .endc

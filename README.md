@@ -37,28 +37,32 @@ such mixed rows as "on the schematic". The Python model is not built yet.
 | Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
 |---|---|---|---|---|
 | Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.19 Vpp (tt 3.38) | ss_cold | met |
-| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.628 UI (tt 0.683) | ss_cold | missed |
+| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.6525 UI (tt 0.665) | ss_cold | met |
 | Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
 | Bit errors, PRBS7 with EQP = EQN = 15, codes 0 and 15 | 0 | 0 | every corner | met |
-| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.7 ns | ss_cold, code 0 | met |
-| Peak device stress, burst | <= 2.1 V | 2.037 V (tt 2.005) | ff_hot, code 0 | met |
-| Settled device stress, burst | <= 1.98 V | 2.037 V (tt 2.005) | ff_hot, code 0 | missed |
-| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.024 V | tt, code 0 | peak met, settled missed |
-| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.233 V | ff_hot, code 15 | missed |
-| Pad within 0 V and VDDH | >= 0 V | -0.048 V (tt -0.015) | ss_cold, code 0 | missed |
-| Junction reverse bias | >= 0 V | -0.041 V (tt -0.012) | ss_cold, code 0 | missed |
-| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.52 V | ss_cold, code 15 | missed |
-| GP against GN at their midpoints | <= 20 ps | 17.0 ps | ss_cold | met |
-| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 27.5 mV | ff_hot, code 0 | met |
-| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 30.8 mV | ff_hot, code 0 | met |
-| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 19.1 mW | tt | met |
+| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.7 ns | ss_cold, code 15 | met |
+| Peak device stress, burst | <= 2.1 V | 2.033 V (tt 2.024) | ff_hot, code 0 | met |
+| Settled device stress, burst | <= 1.98 V | 2.033 V (tt 2.009) | ff_hot, code 0 | missed |
+| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.025 V | tt, code 0 | peak met, settled missed |
+| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.205 V | ff_hot, code 15 | missed |
+| Pad within 0 V and VDDH | >= 0 V | -0.052 V (tt -0.017) | ss_cold, code 0 | missed |
+| Junction reverse bias | >= 0 V | -0.045 V (tt -0.013) | ss_cold, code 0 | missed |
+| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.384 V | ss_cold, code 15 | met |
+| GP against GN at their midpoints | <= 20 ps | 15.5 ps | tt | met |
+| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 30.2 mV | ff_hot, code 0 | met |
+| Mean VL against code with EQP = EQN = 15 | <= 40 mV | 33.0 mV | ff_hot, code 0 | met |
+| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 20.5 mW | tt | met |
 | Power-down current, CLK and data running | <= 10 uA | 6.33 uA | ff_hot | met |
 | VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 52.9 deg | tt, code 15 | met |
 | Bias start-up to 90% | <= 20 ns | 5.13 ns | ss_cold | met |
-| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (ss_cold 0.22) | tt | missed, gates nothing |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (ss_cold 0.245) | tt | missed, gates nothing |
 | Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
 | Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.34 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Model against transistors, FFE gain (stretch) | | not built | | open |
+
+The ss_cold eye holds by 2.5 mUI, and the eye measurement's choice of crossing
+level can move with duty-cycle distortion (eye_crossing_level on the pending
+list), so that row has no margin to speak of.
 
 Each drawn block also has a configuration of its own, DRC clean in Magic and
 the kit's KLayout deck, matched in LVS, and one row of the block alone from
@@ -66,15 +70,15 @@ its extracted layout:
 
 | Block | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
-| outstage | Stack resistance at the pad, larger half, contacts and straps extracted | <= 60 ohm | 72.0 ohm (tt 62.9) | ss_cold | missed |
+| outstage | Stack resistance at the pad, larger half, contacts and straps extracted | <= 60 ohm | 57.6 ohm (tt 49.3) | ss_cold, VL 0.75 V | met |
 | ffetap | Full-scale tap current against 15 least weights | <= 0.5 LSB | 7.0 LSB (tt 5.1) | ff_hot, VL 0.75 V | missed |
 | precharge | Fast precharge current into VL | >= 1.5 mA | 1.66 mA (tt 2.22) | ss_cold, VL 0.7 V | met |
 
-Every figure is from the CI run of commit cac59ed on a clean clone with an
+Every figure is from the CI run of commit 0bc935a on a clean clone with an
 empty HOME (2026-12-20), whose `signoff run` on signoff/medring.toml ended in
-SIGNOFF OPEN with 22 of 32 spec items passed, on signoff/outstage.toml and
-signoff/ffetap.toml in SIGNOFF OPEN, and on signoff/precharge.toml in SIGNOFF
-PASS, with every missed row on signoff/pending. The eye diagrams of the burst
+SIGNOFF OPEN with 24 of 32 spec items passed, on signoff/ffetap.toml in
+SIGNOFF OPEN, and on signoff/outstage.toml and signoff/precharge.toml in
+SIGNOFF PASS, with every missed row on signoff/pending. The eye diagrams of the burst
 bench at tt, doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, were
 drawn from the burst runs of the same CI run by python/medring/plot.py. The crossed corners and 30 mismatch samples in
 doc/corners.md, outside CI, are of the schematic of commit 4ec1d95.

@@ -57,7 +57,8 @@ pad to within 0 V and VDDH, and the junction to a reverse bias of at least 0 V.
 ## Results
 
 Every figure below is from the schematic, made by `make burst_records` on
-2026-12-20 on the leaf schematics of commit 4ec1d95. The tables are printed by
+2026-12-20 on the leaf schematics of commit 4ec1d95, before the drawn blocks
+and the wider stack of commit 0bc935a; they have not been run again since. The tables are printed by
 python/medring/records.py. Run is the wall time from deck to log of each
 single-threaded ngspice run, with three runs of this target and other work on
 the machine's eight cores. Circuit is a fingerprint of the leaf netlists that

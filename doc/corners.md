@@ -3,7 +3,9 @@
 CI runs every bench at the three locked corners of the specification (tt;
 ss, 0 C, 1.71 V with high res and cap; ff, 85 C, 1.89 V with low res and
 cap). The records below are made outside CI by make targets and are read on
-the schematic. They were run on commit 4ec1d95 (2026-12-20).
+the schematic. They were run on commit 4ec1d95 (2026-12-20), before the output
+stage, the tap and the precharge were drawn and the stack was widened
+(commit 0bc935a), and have not been run again since.
 
 ## Crossed corners
 

@@ -1,6 +1,6 @@
 # Simulation time
 
-We measured the time of every bench run in the CI run of commit cac59ed on a
+We measured the time of every bench run in the CI run of commit 0bc935a on a
 clean clone with an empty HOME (2026-12-20, 8 cores, one ngspice thread a run),
 with outstage, ffetap and precharge extracted from their layouts and every
 other block from its schematic. Each ngspice run is single-threaded, so its
@@ -10,25 +10,26 @@ figures are somewhat above those of an unloaded core.
 
 | Bench | Runs a pass | Seconds a run | Seconds a pass |
 |---|---|---|---|
-| vlmean (16 codes, 3 mismatch samples, 3 corners) | 144 | 42 (mean), 50 (max) | 6,029 |
-| prbs_ffe, EQP = EQN = 15 | 6 | 269 to 311 | 1,722 |
-| burst | 6 | 244 to 261 | 1,521 |
-| prbs, 2.5 Gb/s | 3 | 256 to 269 | 782 |
-| prbs, 4 Gb/s | 3 | 210 to 228 | 664 |
+| vlmean (16 codes, 3 mismatch samples, 3 corners) | 144 | 42 (mean), 52 (max) | 6,107 |
+| burst | 6 | 285 to 327 | 1,854 |
+| prbs_ffe, EQP = EQN = 15 | 6 | 229 to 272 | 1,523 |
+| prbs, 2.5 Gb/s | 3 | 313 to 349 | 996 |
+| prbs, 4 Gb/s | 3 | 198 to 231 | 651 |
 | pd | 1 | 265 | 265 |
-| edge | 12 | 9 to 17 | 162 |
-| startup | 3 | 21 to 23 | 65 |
-| loop (AC) | 9 | 3 to 5 | 32 |
+| edge | 12 | 13 to 17 | 176 |
+| startup | 3 | 21 | 62 |
+| loop (AC) | 9 | 3 to 5 | 36 |
 
 The three configurations of the drawn blocks (signoff/outstage.toml,
 signoff/ffetap.toml, signoff/precharge.toml) took about 30 s each: Magic's and
 KLayout's DRC about 10 s, LVS and extraction a few seconds, their one-row
-benches (operating points at three corners) a few seconds, and the layout
-fault of the output stage 5 s.
+benches (operating points at three corners) a few seconds, the output
+stage's with its resistance extracted about 20 s, and the layout fault of the
+output stage 5 s.
 
-The whole `.ci/run` took 28 minutes 5 seconds of wall time and 191
-CPU-minutes (`time`: real 28m5.2s, user 191m19s), of which `signoff run`'s
-spec stage of medring took 1,574 s. That is under the 40-minute ceiling with
+The whole `.ci/run` took 29 minutes 6 seconds of wall time and 195
+CPU-minutes (`time`: real 29m6.5s, user 195m25s), of which `signoff run`'s
+spec stage of medring took 1,626 s. That is under the 40-minute ceiling with
 every row, code, mismatch sample and corner of the configuration in. The
 schematic-only pass of commit b001f29 took 23 minutes 28 seconds and 156
 CPU-minutes; the difference is the extracted wiring capacitance and the

@@ -260,19 +260,20 @@ YP rises, while the pad has not yet moved.
 
 ## Open design problems
 
-The rows on the pending list that are still missed, with the circuit behind
-them, as the CI run of commit cac59ed read them with the output stage, the tap
-and the precharge extracted (the CI run of commit b001f29, schematic only, in
-parentheses), and what the recorded runs outside CI found. Attempt 3 is the second cut of the transmit
+The rows on the pending list that are still missed, and two that hold with
+little margin, with the circuit behind
+them, as the CI run of commit 0bc935a read them with the output stage, the tap
+and the precharge extracted and the stack widened (the CI run of commit
+b001f29, schematic only, in parentheses), and what the recorded runs outside CI found. Attempt 3 is the second cut of the transmit
 path.
 
-- The pad leaves its rails by up to 48 mV (54 mV) at code 0 (ss_cold) and by 4
+- The pad leaves its rails by up to 52 mV (54 mV) at code 0 (ss_cold) and by 4
   to 6 mV at code 15, through the kick and gate feed-through while the
-  hand-over is in progress, and the junction is forward-biased by up to 41 mV
+  hand-over is in progress, and the junction is forward-biased by up to 45 mV
   (46 mV) at code 0. The
   excursion depends on the hand-over: with GP leading GN by less (a larger
   first stage in gatedrv_hi) it grew to 50 mV at tt and 98 mV at ss_cold.
-- The settled stress reads up to 2.04 V (2.09 V) on the burst bench (ff_hot,
+- The settled stress reads up to 2.03 V (2.09 V) on the burst bench (ff_hot,
   code 0) and 2.02 V (2.09 V) on the single-edge bench (tt, code 0) against
   1.98 V. It is M2 at the
   start of a rising edge: YP rises about 2 V above the pad before the pad
@@ -281,18 +282,20 @@ path.
   peak holds under 2.1 V at the locked corners, but not at ss with low res
   and cap (2.19 V), at sf (2.15 V), in 10 of 30 mismatch samples at tt, or
   with the kick moved 40 ps either way (doc/corners.md, doc/edge_records.md).
-- At ss_cold, code 15, a drain or well junction on YP, XN or the pad is
-  forward-biased by up to 0.52 V (0.51 V) about 2.8 ns after DRV_EN rises, before the
-  first data edge. It is M2's drain: the pad stands above YP, its n-well, so
-  YP is landed while the slow pad is still high.
-- The devices on NC see up to 2.23 V (2.26 V) at ff_hot when the reverse kick
+- At ss_cold, code 15, a drain or well junction on YP, XN or the pad was
+  forward-biased by up to 0.51 V on the schematic about 2.8 ns after DRV_EN
+  rises, before the first data edge: M2's drain, with the pad above YP, its
+  n-well, because YP is landed while the slow pad is still high. With the
+  wider stack the row holds at 0.384 V, 16 mV inside its limit.
+- The devices on NC see up to 2.20 V (2.26 V) at ff_hot when the reverse kick
   meets NC above DVDD, and 2.17 V at sf.
-- The eye at ss_cold is 0.628 UI (0.63 UI) against 0.65 UI: the rising edges spread with
+- The eye at ss_cold was 0.63 UI against 0.65 UI and holds at 0.6525 UI with
+  the wider stack, with no margin: the rising edges spread with
   the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
   is closed. The eye measurement's choice of crossing level can jump with
   duty-cycle distortion, so a part of a change in eye width may be the
   measurement.
-- GP against GN holds 20 ps at every corner (17.0 ps at worst) but not under
+- GP against GN holds 20 ps at every corner (15.5 ps at worst) but not under
   mismatch: 13 of 60 samples at tt exceed it (sigma 3 ps).
 - The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
   level by at most 31 mV anywhere (doc/edge_records.md).
@@ -366,9 +369,10 @@ single-edge bench of the second cut, which runs the whole core.
 
 ## Drawn blocks
 
-Check runs of the single-edge and burst benches on the tree of commit cac59ed
-before its carry change, with outstage, ffetap and precharge extracted
-(capacitance only), unless a line says otherwise.
+Check runs of the single-edge and burst benches, with outstage, ffetap and
+precharge extracted (capacitance only), unless a line says otherwise: the
+carry sweep on the tree of commit cac59ed before its carry change, the
+stack's on copies of commit ec491d8 with the sizes named.
 
 - **Peak stress rose above 2.1 V with the drawn output stage.** The single-edge
   bench read 2.110 V at tt, code 0 (2.091 V on the schematic) and the burst
@@ -382,7 +386,8 @@ before its carry change, with outstage, ffetap and precharge extracted
   2.024 V (tt; ff_hot 2.021 V), 20.5 um 2.041 V (ff_hot), 21.5 um 2.060 V,
   22.5 um 2.078 V (ff_hot). At 19.5 um the burst read 2.037 V at ff_hot and
   2.005 V at tt, code 0, the ss_cold eye 0.628 UI, and no other edge row moved
-  by more than 15 mV. The settled row is still missed (2.02 V).
+  by more than 15 mV. The settled row is still missed (2.02 V). The capacitor
+  became 20 x 20 um with the wider stack below.
 - **Half-length contacts on M2 made it worse.** With M2's source and drain
   metal on 40% of each finger, the pad to YP coupling fell from 53 to 27 fF
   and the peak rose from 2.110 to 2.121 V, because that coupling helps the pad
@@ -395,13 +400,28 @@ before its carry change, with outstage, ffetap and precharge extracted
   the fingers of each device into one instance with m, keeping the sum of
   its junction areas and perimeters and every wiring capacitor. The
   single-edge bench read the same figures to five digits either way.
-- **The stack's resistance misses 60 ohm once drawn.** The schematic gives
+- **The stack's resistance missed 60 ohm once drawn.** The schematic gave
   60.9 ohm (pull-up) and 63.2 ohm (pull-down at code 15) at ss_cold; with the
-  layout's resistance extracted the pull-up is 72.0 ohm at ss_cold and 62.9
-  ohm at tt (signoff/outstage.toml). About 8 ohm sits between VDDH and M1 and
-  7 ohm at YP, mostly the diffusion contacts, which the metal cannot remove.
-  M1 and M2 must widen, which moves the carry, the skew and the stress, so it
-  is left for the next cut of the stack.
+  layout's resistance extracted the pull-up was 72.0 ohm at ss_cold and 62.9
+  ohm at tt (signoff/outstage.toml). About 8 ohm sat between VDDH and M1 and 7
+  ohm at YP, mostly the diffusion contacts, which the metal cannot remove. The
+  stack was widened by about 30% on the pull-up side and 20% on the
+  pull-down side (M1 115 to 150 um, M2 250 to 325 um, M3 160 to 190 um, M4
+  200 to 240 um) and redrawn: 57.6 ohm at ss_cold, code 15, and 56.3 ohm
+  pull-up. Check runs on the schematic of the wider stack, before it was
+  drawn: the ss_cold eye rose from 0.628 to 0.66 UI and the well forward bias
+  fell from 0.52 to 0.40 V, but the pad range at ss_cold fell from -47 to
+  -57 mV, because M1's and M4's gates now feed more charge into the
+  mid-nodes. CFP and CFN, which cancel that feed-through, were scaled with
+  the stack (11.2 to 12.8 um and 9.0 to 10.2 um a side): -42 mV on the
+  single-edge bench (-47 mV before the widening). With the drawn stage the
+  carry capacitor was swept again, since YP to PC is now 21 fF: 19.5 um gave
+  2.075 V of peak stress at tt, 20 um 2.047 V, 20.5 um 2.020 V but a well
+  forward bias of 0.4005 V, 21.5 um 2.022 V at ff_hot; with the scaled
+  feed-through capacitors, 20 um gave 2.025 V and 0.384 V, and was taken.
+  The burst then read a peak of 2.024 to 2.033 V at code 0 on every corner,
+  the ss_cold eye 0.6525 UI (tt 0.665, ff_hot 0.725) and a pad range of
+  -52 mV at ss_cold.
 - **The tap DACs compress at full weight.** The weight legs sum to 15 units,
   but the mirror diodes MND (P side) and MNPD (N side) carry the full leg
   current at 1.2 to 1.6 V of gate drive, and the outputs MPO and MNO leave

@@ -11,7 +11,8 @@ falling and take the DVDD current at full tap weight, each time with the
 single-edge bench's figures.
 
 Every figure is from the schematic of commit 4ec1d95, simulated on 2026-12-20
-with the make targets named below. The rows of benches/runs/edge_records.toml
+with the make targets named below, before the drawn blocks and the wider stack
+of commit 0bc935a; they have not been run again since. The rows of benches/runs/edge_records.toml
 are stretch rows, so they print their verdict and gate nothing. In the tables a bold figure misses its limit: peak stress
 2.1 V, stress from 100 ps after each edge onset 1.98 V, pad margin and junction
 bias 0 V, well forward bias 0.4 V, carry devices 2.1 V, skew 20 ps.

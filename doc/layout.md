@@ -16,7 +16,7 @@ spice/medring_core.sp.
 
 | Block | Size | Area | Wiring capacitance | Devices and ports matched | Own row |
 |---|---|---|---|---|---|
-| outstage | 53.2 x 45.0 um | 2394 um2 | 475 fF | 8 devices, 13 ports | stack_resistance |
+| outstage | 59.9 x 45.0 um | 2696 um2 | 563 fF | 8 devices, 13 ports | stack_resistance |
 | ffetap | 52.6 x 38.3 um | 2015 um2 | 351 fF | 29 devices, 18 ports | tap_full_scale |
 | precharge | 49.2 x 33.4 um | 1645 um2 | 404 fF | 46 devices, 9 ports | fast_current |
 
@@ -30,24 +30,24 @@ capacitance only) and merges each device's fingers into one instance, which
 signoff checks against the schematic and Magic's capacitance before it
 simulates it.
 Areas, wiring capacitance, matched counts and the rows below are those of
-`signoff run` on each block's configuration in the CI run of commit cac59ed
+`signoff run` on each block's configuration in the CI run of commit 0bc935a
 (clean clone, empty HOME, 2026-12-20), from the extracted layouts.
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| outstage | stack resistance, larger half (resistance extracted) | <= 60 ohm | 62.9 | 72.0 | 56.6 |
+| outstage | stack resistance, larger half (resistance extracted) | <= 60 ohm | 49.3 | 57.6 | 44.5 |
 | ffetap | full-scale tap current short of 15 least weights, worse of P and N | <= 0.5 LSB | 5.14 | 4.73 | 6.99 |
 | precharge | fast current into VL, VL at 0 and 0.7 V, least | >= 1.5 mA | 2.22 | 1.66 | 3.39 |
 
-The first two are missed and listed in signoff/pending with their causes
-(doc/design_notes.md, "Drawn blocks").
+The tap's row is missed and listed in signoff/pending with its cause and
+three attempts (doc/design_notes.md, "Drawn blocks").
 
 ### outstage
 
 ![outstage](layout_outstage.png)
 
 The stack runs in one column from VL at the bottom edge to VDDH at the top: M4
-(40 fingers), M3 (32), the pad strap, M2 (50) and M1 (23), each 5 um fingers in
+(48 fingers), M3 (38), the pad strap, M2 (65) and M1 (30), each 5 um fingers in
 its own guard ring. Each device turns its drain side to the next one, so YP,
 the pad and XN are each one wide metal3 plate between two rows, and every
 finger has contacts along its whole width. M1 sits in an n-well on VDDH and M2
@@ -97,17 +97,19 @@ precharge's fast current at ss_cold from 1.57 to 1.66 mA).
 
 The core is extracted for capacitance only, because resistance extraction of
 the output stage alone took the single-edge bench's four runs at tt from 73 to
-235 CPU-seconds. The transient figures therefore leave out the contact and strap
-resistance of the stack. The output stage's own row, the stack resistance, is
-measured with resistance extracted: most of it is contact resistance, about 8
-ohm between VDDH and M1 and 7 ohm at YP, so a drawn M1 and M2 reach 72 ohm at
-ss_cold against 55 ohm with capacitance alone. Two check runs of the single-edge
-bench at tt, with only the output stage drawn, read a peak stress of 2.12 V at
-code 0 with its resistance extracted and 2.10 V with capacitance only.
+235 CPU-seconds. The transient figures therefore leave out the contact and
+strap resistance of the stack. The output stage's own row, the stack
+resistance, is measured with resistance extracted. Most of the drawn excess is
+contact resistance: as first drawn, at the earlier sizes, about 8 ohm sat
+between VDDH and M1 and 7 ohm at YP, and the pull-up reached 72 ohm at ss_cold
+against 55 ohm with capacitance alone, so the stack was widened
+(doc/design_notes.md, "Drawn blocks"). Two check runs of the single-edge bench
+at tt, with only that first output stage drawn, read a peak stress of 2.12 V
+at code 0 with its resistance extracted and 2.10 V with capacitance only.
 
 ## Planted fault
 
 tests/faults/outstage_no_gate_via.patch leaves out the via1 under M2's gate
 joiner, so M2's gate floats. It is a [[fault]] of signoff/outstage.toml and
-must fail lvs; in the CI run of commit cac59ed lvs found 14 nets in the
+must fail lvs; in the CI run of commit 0bc935a lvs found 14 nets in the
 layout against 13, with PC short of one gate.

@@ -85,8 +85,7 @@ commit b001f29). Each gate takes about 30 ps to swing, so the two devices still
 conduct together about the midpoints and the pad is not left floating. The
 overlap current flows from VDDH through the stack into VL for a few
 picoseconds and is part of the VL charge budget. The skew row holds
-|GP - GN| at the midpoints within 20 ps at every corner. The feed-through
-capacitors CFP and CFN are dropped.
+|GP - GN| at the midpoints within 20 ps at every corner.
 
 ## Level shifters at power-up and power-down
 
