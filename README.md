@@ -80,8 +80,10 @@ SIGNOFF OPEN with 24 of 32 spec items passed, on signoff/ffetap.toml in
 SIGNOFF OPEN, and on signoff/outstage.toml and signoff/precharge.toml in
 SIGNOFF PASS, with every missed row on signoff/pending. The eye diagrams of the burst
 bench at tt, doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, were
-drawn from the burst runs of the same CI run by python/medring/plot.py. The crossed corners and 30 mismatch samples in
-doc/corners.md, outside CI, are of the schematic of commit 4ec1d95.
+drawn from the burst runs of the same CI run by python/medring/plot.py. In
+doc/corners.md, outside CI, the 30 mismatch samples are of commit d1bf91e
+with the drawn blocks extracted, and the crossed corners of the schematic of
+commit 4ec1d95.
 doc/cpu_time.md gives the simulation time of each bench,
 doc/design_review.rst the review findings and how each is covered, and
 doc/design_notes.md the failures met and the open design problems.

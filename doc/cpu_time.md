@@ -52,8 +52,8 @@ with other work sharing the machine:
 
 | Target | Wall time | Notes |
 |---|---|---|
-| `make crossed` | 17 min 40 s | 8 parallel runs; vlmean's 96 runs are the largest share |
-| `make mismatch` | 11 min 12 s | 124 runs, 8 parallel |
+| `make crossed` | 26 min 55 s | 8 parallel runs, on commit d1bf91e with a CI pass sharing the machine (17 min 40 s on commit 4ec1d95); vlmean's 96 runs are the largest share |
+| `make mismatch` | 14 min 55 s | 124 runs, 8 parallel, on commit d1bf91e with a CI pass sharing the machine (11 min 12 s on commit 4ec1d95) |
 | `make edge_records` | about 23 min | 2 parallel runs |
 | `make burst_records` | 43 min 30 s | 3 parallel runs; static_midnode alone takes 1,147 s |
 

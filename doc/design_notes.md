@@ -279,16 +279,17 @@ path.
   start of a rising edge: YP rises about 2 V above the pad before the pad
   moves, because M2 needs about 1.1 V from source to gate at the edge current
   while PC is lifted back towards 1.2 V through M2's gate capacitance. The
-  peak holds under 2.1 V at the locked corners, but not at ss with low res
-  and cap (2.19 V), at sf (2.15 V), in 10 of 30 mismatch samples at tt, or
-  with the kick moved 40 ps either way (doc/corners.md, doc/edge_records.md).
+  peak holds under 2.1 V at the locked corners, at sf and in every mismatch
+  sample at tt, but not at ss with low res and cap (2.14 V; doc/corners.md),
+  and on the narrower stack of commit 4ec1d95 not with the kick moved 40 ps
+  either way (doc/edge_records.md).
 - At ss_cold, code 15, a drain or well junction on YP, XN or the pad was
   forward-biased by up to 0.51 V on the schematic about 2.8 ns after DRV_EN
   rises, before the first data edge: M2's drain, with the pad above YP, its
   n-well, because YP is landed while the slow pad is still high. With the
   wider stack the row holds at 0.384 V, 16 mV inside its limit.
 - The devices on NC see up to 2.20 V (2.26 V) at ff_hot when the reverse kick
-  meets NC above DVDD, and 2.17 V at sf.
+  meets NC above DVDD, and 2.13 V at sf.
 - The eye at ss_cold was 0.63 UI against 0.65 UI and holds at 0.6525 UI with
   the wider stack, with no margin: the rising edges spread with
   the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
@@ -296,7 +297,7 @@ path.
   duty-cycle distortion, so a part of a change in eye width may be the
   measurement.
 - GP against GN holds 20 ps at every corner (15.5 ps at worst) but not under
-  mismatch: 13 of 60 samples at tt exceed it (sigma 3 ps).
+  mismatch: 2 of 60 samples at tt exceed it (sigma 3 ps).
 - The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
   level by at most 31 mV anywhere (doc/edge_records.md).
 

@@ -127,22 +127,22 @@ commit 4ec1d95).
 
 ## Known limits of this cut
 
-Figures are from the single-edge bench on the schematic at tt, ss_cold and
-ff_hot, codes 0 and 15, FFE off and at EQP = EQN = 15 (see the README for the
-run).
+Figures are from the single-edge bench at tt, ss_cold and ff_hot, codes 0
+and 15, FFE off and at EQP = EQN = 15, with the output stage, the tap and the
+precharge extracted (see the README for the run).
 
 - The peak stress holds the 2.1 V row at every locked corner, but the settled
-  stress reaches about 2.09 V at code 0 against 1.98 V, and the pad leaves its
+  stress reaches about 2.02 V at code 0 against 1.98 V, and the pad leaves its
   rails and the junction is forward-biased by some tens of millivolts at code
   0 (see the README for the run).
 - At ss_cold, code 15, M4 and M3 have under 1 V of gate drive. M4 sits in its
   own p-well on VL so that at least its threshold carries no body effect; the
   20 to 80% fall still takes about 165 ps there, and the keeper MKP lands YP
-  while the pad is still high, so M2's drain is forward-biased into its n-well;
-  the single-edge bench reads up to 0.56 V at the hand-over about 2.8 ns after
-  DRV_EN rises.
-- The hold, replica and clamp devices on PC and NC see up to 2.24 V at ff_hot
-  and 2.17 V at sf (doc/corners.md).
+  while the pad is still high, so M2's drain is forward-biased into its n-well
+  at the hand-over about 2.8 ns after DRV_EN rises; with the wider stack the
+  single-edge bench reads 0.384 V there, just inside the 0.4 V row.
+- The hold, replica and clamp devices on PC and NC see up to 2.20 V at ff_hot
+  and 2.13 V at sf (doc/corners.md).
 - The carry depth is set by a capacitor ratio, but its timing against the
   main gate is not free: a kick 28 to 41 ps late (a kit capacitor on K and J)
   raises the peak stress of M2 at code 0 to 2.43 to 2.48 V, and a kick 17 ps
