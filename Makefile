@@ -1,3 +1,8 @@
+# Install places of the PDK and the flow on these machines, as defaults
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -71,14 +76,26 @@ build/cosim/medring_seq_cosim.so: $(SEQ_RTL)
 clean:
 	rm -rf build
 
+# PYTHON PACKAGES
+# Each job installs what it imports when the machine lacks it, so that a
+# clean clone needs no set-up step before make test or make burst.
+PIP := python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
+.PHONY: python_test python_plot
+
+python_test:
+	@python3 -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PIP) numpy pytest matplotlib
+
+python_plot:
+	@python3 -c 'import numpy, matplotlib' 2>/dev/null || $(PIP) numpy matplotlib
+
 # TESTS AND SIGN-OFF
 .PHONY: test pytest signoff
 test: all pytest signoff
 
-pytest:
+pytest: python_test
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all python_test
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -87,10 +104,8 @@ signoff: all
 
 # MAIN JOB
 # The burst bench at tt through signoff, and its eye diagram at code 0 and 15.
-# matplotlib is checked first so that a missing plotter fails before the run.
 .PHONY: burst
-burst: all
-	@python3 -c 'import matplotlib' 2>/dev/null || { echo "make burst: matplotlib is missing (python3 -m pip install matplotlib)"; exit 1; }
+burst: all python_plot
 	signoff sim signoff/medring.toml burst --corner tt
 	@mkdir -p doc
 	@set -e; for folder in build/signoff/medring.sim.burst/spec/burst/tt_*; do \

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from medring import plot  # noqa: E402
-from medring.eye import bit_errors, measure_eye  # noqa: E402
+from medring.eye import measure_eye  # noqa: E402
 from medring.post import OUTPUT_STAGE, burst  # noqa: E402
 from medring.post import main as post_main  # noqa: E402
 from medring.stress import (Device, edge_onsets, junction_min,  # noqa: E402
@@ -23,38 +23,141 @@ UI = 400e-12
 LOW, HIGH = 0.2, 3.4
 
 
-def synthetic_eye(rise, fall, shift=None, count=140):
-    bits = prbs7(count)
+def synthetic_eye(rise, fall, shift=None, count=140, bits=None, t_start=1.5e-9, n_ui=127):
+    """Eye of a PRBS7 NRZ record against its source, sent 150 ps ahead of it."""
+    bits = prbs7(count) if bits is None else bits
     time, value = nrz(bits, UI, 1e-9, LOW, HIGH, rise, fall, shift)
-    return bits, time, value
+    return measure_against_source(bits, time, value, t_start, n_ui)
 
 
-# EYE WIDTH AND SWING
+def measure_against_source(bits, time, value, t_start=1.5e-9, n_ui=127):
+    source_time, source = nrz(bits, UI, 1e-9 - 150e-12, 0, 1.8, 30e-12, 30e-12)
+    grid = np.union1d(time, source_time)
+    return measure_eye(grid, np.interp(grid, time, value), np.interp(grid, source_time, source), t_start, n_ui, UI)
 
-def test_symmetric_eye_reads_its_known_width():
-    # A linear edge spends 40% of its ramp inside +-20% of the swing.
-    _, time, value = synthetic_eye(100e-12, 100e-12)
-    eye = measure_eye(time, value, 1.5e-9, 127, UI)
-    assert eye.width_ui == pytest.approx(1 - 0.4 * 100 / 400, abs=0.01)
+
+def share_of_swing(level):
+    return (level - LOW) / (HIGH - LOW)
+
+
+def edge_shift(bits, rising=0.0, falling=0.0):
+    """Delay of each edge by its direction, indexed as nrz() takes it."""
+    step = np.diff(np.concatenate([[bits[0]], bits]))
+    return np.where(step > 0, rising, np.where(step < 0, falling, 0.0))
+
+
+# EYE: CROSSING AND WIDTH
+# Linear ramps of 100 ps: an edge spends 40 ps inside +-20% of the swing, so
+# an eye of equal edges reads (400 - 40) / 400 = 0.90 UI. Each width case also
+# tells a band of half or twice the size apart (0.95 and 0.80 UI).
+
+def test_linear_edges_read_their_known_eye():
+    eye = synthetic_eye(100e-12, 100e-12)
+    assert eye.width_ui == pytest.approx(0.90, abs=0.01)
     assert eye.swing == pytest.approx(HIGH - LOW, rel=0.005)
-    assert eye.crossing_level == pytest.approx((LOW + HIGH) / 2, abs=0.03)
+    assert share_of_swing(eye.crossing_level) == pytest.approx(0.5, abs=0.01)
     assert eye.height == pytest.approx(HIGH - LOW, rel=0.005)
+    assert eye.errors == 0
+    assert eye.rising > 20 and eye.falling > 20
 
 
-def test_edge_jitter_closes_the_eye_by_its_peak_to_peak():
-    shift = np.where(np.arange(140) % 2 == 0, 10e-12, -10e-12)
-    _, time, value = synthetic_eye(100e-12, 100e-12, shift)
-    eye = measure_eye(time, value, 1.5e-9, 127, UI)
-    assert eye.width_ui == pytest.approx((400 - 40 - 20) / 400, abs=0.01)
+def test_late_rising_edges_move_the_crossing_not_the_width():
+    # Rising ramps 20 ps late meet the falling ones at 60 ps, 40% of the swing.
+    bits = prbs7(140)
+    eye = synthetic_eye(100e-12, 100e-12, edge_shift(bits, rising=20e-12), bits=bits)
+    assert share_of_swing(eye.crossing_level) == pytest.approx(0.40, abs=0.01)
+    assert eye.width_ui == pytest.approx(0.90, abs=0.01)
 
 
 @pytest.mark.parametrize("rise, fall, level_share", [(60e-12, 100e-12, 0.625), (100e-12, 60e-12, 0.375)])
 def test_unequal_edges_in_both_orders(rise, fall, level_share):
     # Rising and falling ramps cross at tf/(tr+tf) of the swing; both orders leave 40 ps in the band.
-    _, time, value = synthetic_eye(rise, fall)
-    eye = measure_eye(time, value, 1.5e-9, 127, UI)
-    assert eye.crossing_level == pytest.approx(LOW + level_share * (HIGH - LOW), abs=0.03)
-    assert eye.width_ui == pytest.approx(0.9, abs=0.01)
+    eye = synthetic_eye(rise, fall)
+    assert share_of_swing(eye.crossing_level) == pytest.approx(level_share, abs=0.01)
+    assert eye.width_ui == pytest.approx(0.90, abs=0.01)
+
+
+def test_alternating_jitter_closes_the_eye_by_its_peak_to_peak():
+    # Every other edge of each direction 10 ps early, the rest 10 ps late, so
+    # the mean traces still meet at mid-swing and the eye loses 20 ps.
+    bits = prbs7(140)
+    step = np.diff(np.concatenate([[bits[0]], bits]))
+    shift = np.zeros(bits.size)
+    for sense in (1, -1):
+        edges = np.nonzero(step == sense)[0]
+        shift[edges] = np.where(np.arange(edges.size) % 2 == 0, 10e-12, -10e-12)
+    eye = synthetic_eye(100e-12, 100e-12, shift, bits=bits)
+    assert share_of_swing(eye.crossing_level) == pytest.approx(0.5, abs=0.01)
+    assert eye.width_ui == pytest.approx((400 - 40 - 20) / 400, abs=0.01)
+
+
+def test_pattern_dependent_rising_edges_cross_where_the_mean_traces_meet():
+    # Rising edges after three or more zeros are 24 ps late. In the linear
+    # part the mean rising ramp is late by the mean delay d, so the mean traces
+    # meet at 50% - d / 2 per 100 ps of ramp.
+    bits = prbs7(140)
+    shift = np.zeros(bits.size)
+    for index in range(3, bits.size):
+        if bits[index] == 1 and not bits[index - 3:index].any():
+            shift[index] = 24e-12
+    eye = synthetic_eye(100e-12, 100e-12, shift, bits=bits)
+    step = np.diff(np.concatenate([[bits[0]], bits]))
+    first = int(np.ceil((1.5e-9 - 1e-9) / UI))
+    window = slice(first + 1, first + 127)
+    delays = shift[window][step[window] > 0]
+    assert 0.1 < np.count_nonzero(delays) / delays.size < 0.5
+    assert share_of_swing(eye.crossing_level) == pytest.approx(0.5 - delays.mean() / 200e-12, abs=0.03)
+    # The late edges open the band 24 ps later and the on-time ones close it
+    assert eye.width_ui == pytest.approx((400 - 40 - 24) / 400, abs=0.01)
+
+
+@pytest.mark.parametrize("late, level_share", [(50e-12, 0.25), (76e-12, 0.12)])
+def test_crossing_low_in_the_swing_is_measured(late, level_share):
+    bits = prbs7(140)
+    eye = synthetic_eye(100e-12, 100e-12, edge_shift(bits, rising=late), bits=bits)
+    assert share_of_swing(eye.crossing_level) == pytest.approx(level_share, abs=0.01)
+
+
+def test_crossing_near_a_level_is_refused():
+    # Rising edges 90 ps late meet the falling ones at 5% of the swing.
+    bits = prbs7(140)
+    with pytest.raises(MeasurementError, match="within 10% of a level"):
+        synthetic_eye(100e-12, 100e-12, edge_shift(bits, rising=90e-12), bits=bits)
+
+
+def test_record_with_rising_edges_only_is_refused():
+    # The source toggles early on; the measured window sees one rising edge.
+    bits = np.concatenate([np.arange(10) % 2, np.zeros(70, int), np.ones(70, int)])
+    with pytest.raises(MeasurementError, match="0 falling"):
+        synthetic_eye(100e-12, 100e-12, bits=bits, count=bits.size, t_start=12e-9, n_ui=100)
+
+
+def lone_bit(bits, height):
+    """The first lone one of bits, after 20 UI, as an index, with the waveform stopping at height of the swing."""
+    index = next(k for k in range(20, bits.size - 1) if bits[k - 1:k + 2].tolist() == [0, 1, 0])
+    time, value = nrz(bits, UI, 1e-9, LOW, HIGH, 100e-12, 100e-12)
+    begin, end = 1e-9 + index * UI, 1e-9 + (index + 1) * UI + 100e-12
+    inside = (time > begin) & (time < end)
+    value[inside] = LOW + height * (value[inside] - LOW)
+    return index, time, value
+
+
+def test_lone_one_that_stops_short_closes_the_eye():
+    bits = prbs7(140)
+    _, time, value = lone_bit(bits, 0.15)
+    eye = measure_against_source(bits, time, value)
+    assert eye.errors == 1
+    assert eye.width_ui == 0
+
+
+def test_height_is_the_inner_opening_not_the_mean_levels():
+    # A lone one at 80% leaves the inner opening at 80% of the swing while the means hardly move.
+    bits = prbs7(140)
+    _, time, value = lone_bit(bits, 0.8)
+    eye = measure_against_source(bits, time, value)
+    assert eye.errors == 0
+    assert eye.height == pytest.approx(0.8 * (HIGH - LOW), rel=0.01)
+    assert eye.swing == pytest.approx(HIGH - LOW, rel=0.01)
 
 
 def test_one_late_edge_early_or_late_in_the_pattern():
@@ -64,10 +167,20 @@ def test_one_late_edge_early_or_late_in_the_pattern():
         shift[index] = 30e-12
         bits = prbs7(140)
         assert bits[index] != bits[index - 1]
-        time, value = nrz(bits, UI, 1e-9, LOW, HIGH, 100e-12, 100e-12, shift)
-        widths.append(measure_eye(time, value, 1.5e-9, 127, UI).width_ui)
+        widths.append(synthetic_eye(100e-12, 100e-12, shift, bits=bits).width_ui)
     assert widths[0] == pytest.approx(widths[1], abs=0.005)
     assert widths[0] == pytest.approx((400 - 40 - 30) / 400, abs=0.01)
+
+
+@pytest.mark.parametrize("start_ui, n_ui", [(0.0, 127), (0.37, 127), (0.81, 127), (0.0, 254), (0.5, 200)])
+def test_one_answer_whatever_the_window(start_ui, n_ui):
+    bits = prbs7(300)
+    shift = edge_shift(bits, rising=-15e-12)
+    eye = synthetic_eye(80e-12, 120e-12, shift, count=300, bits=bits, t_start=1.5e-9 + start_ui * UI, n_ui=n_ui)
+    reference = synthetic_eye(80e-12, 120e-12, shift, count=300, bits=bits)
+    assert eye.crossing_level == pytest.approx(reference.crossing_level, abs=0.005)
+    assert eye.width_ui == pytest.approx(reference.width_ui, abs=0.0051)
+    assert np.mod(eye.crossing_phase + start_ui * UI, UI) == pytest.approx(reference.crossing_phase, abs=2e-12)
 
 
 # BIT ERRORS
@@ -77,8 +190,8 @@ def errors_against_source(received_bits):
     source_time, source = nrz(prbs7(140), UI, 1e-9, 0, 1.8, 30e-12, 30e-12)
     time, value = nrz(received_bits, UI, 1e-9 + 150e-12, LOW, HIGH, 80e-12, 80e-12)
     grid = np.union1d(source_time, time)
-    eye = measure_eye(grid, np.interp(grid, time, value), 3e-9, 127, UI)
-    return bit_errors(eye, grid, np.interp(grid, source_time, source), UI)
+    eye = measure_eye(grid, np.interp(grid, time, value), np.interp(grid, source_time, source), 3e-9, 127, UI)
+    return eye.errors, eye.lag
 
 
 def test_delayed_copy_has_no_errors_and_a_flipped_bit_is_counted():
@@ -112,7 +225,7 @@ def test_truncated_waveform_fails():
 def test_window_past_the_end_fails():
     table = read_table(CASES / "truncated.dat", ["vj", "din"])
     with pytest.raises(MeasurementError, match="not inside"):
-        measure_eye(table["time"], table["vj"], 0, 127, UI)
+        measure_eye(table["time"], table["vj"], table["din"], 0, 127, UI)
 
 
 @pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "absent.dat"])
@@ -167,7 +280,7 @@ def test_record_without_a_key_fails(tmp_path):
 
 
 def test_post_fails_on_a_truncated_run(tmp_path, capsys):
-    bits, time, value = synthetic_eye(100e-12, 100e-12)
+    time, value = nrz(prbs7(140), UI, 1e-9, LOW, HIGH, 100e-12, 100e-12)
     keep = time < 20e-9
     write_table(tmp_path / "wave.dat", {"time": time[keep], "vj": value[keep], "din": value[keep] / 2})
     (tmp_path / "meta.txt").write_text("t_stop 5.8e-08\nui 4e-10\nt_start 1.5e-09\nn_ui 127\n")
@@ -176,7 +289,8 @@ def test_post_fails_on_a_truncated_run(tmp_path, capsys):
 
 
 def test_post_prints_prbs_figures(tmp_path, capsys):
-    bits, time, value = synthetic_eye(100e-12, 100e-12)
+    bits = prbs7(140)
+    time, value = nrz(bits, UI, 1e-9 + 150e-12, LOW, HIGH, 100e-12, 100e-12)
     source_time, source = nrz(bits, UI, 1e-9, 0, 1.8, 30e-12, 30e-12)
     grid = np.union1d(time, source_time)
     write_table(tmp_path / "wave.dat", {"time": grid, "vj": np.interp(grid, time, value),
@@ -452,6 +566,23 @@ def test_burst_figures_through_post(tmp_path, capsys):
     share = 100 * (rising.size + falling.size) * 100e-12 / driven
     assert printed["stress_masked_pct"] == pytest.approx(share, rel=0.01)
     assert "measurement failed" not in out
+
+
+def test_burst_judges_m1_from_vddh_and_the_junction_apart_from_the_pad(tmp_path, capsys):
+    # GP dips to 1.5 V while the pad is low: only M1, whose source is VDDH,
+    # sees 2.1 V. The junction alone dips to 0.12 V while the pad stays at VL.
+    columns, record, _, falling = burst_run()
+    onset = ONSET_SHARE * 80e-12
+    set_pulse(columns, "gp", falling[5] + onset + 150e-12, falling[5] + onset + 170e-12, 1.5)
+    set_pulse(columns, "vj", falling[8] + onset + 150e-12, falling[8] + onset + 170e-12, 0.12)
+    write_run(tmp_path, columns, record)
+    status, out = run_post(tmp_path, capsys)
+    assert status == 0, out
+    printed = figures(out)
+    assert printed["stress_settled_v"] == pytest.approx(2.1, abs=1e-3)
+    assert "stress settled worst at M1 vgs" in out
+    assert printed["junction_min_v"] == pytest.approx(0.12, abs=1e-3)
+    assert printed["pad_margin_v"] == pytest.approx(0.05, abs=1e-4)
 
 
 def test_burst_chattering_pad_hides_no_stuck_stress(tmp_path, capsys):

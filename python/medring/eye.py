@@ -1,4 +1,4 @@
-"""Eye figures of an NRZ waveform: crossing, width, swing, opening and bit decisions."""
+"""Eye figures of an NRZ waveform against the bits that were sent: crossing, width, swing, opening and bit errors."""
 
 from dataclasses import dataclass
 
@@ -8,6 +8,9 @@ from medring.waveform import MeasurementError
 
 POINTS_PER_UI = 400
 BAND = 0.2  # half-width of the eye-width band, as a share of the swing
+LEVEL_SHARE = 0.2  # central share of the UI over which the one and zero levels are taken
+RAIL_SHARE = 0.1  # a crossing nearer a level than this share of the swing is refused
+MAX_LAG = 8
 
 
 @dataclass
@@ -18,8 +21,13 @@ class Eye:
     width_ui: float
     one_level: float
     zero_level: float
-    height: float  # vertical opening at the centre
+    height: float  # inner opening at the centre: lowest one less highest zero
+    errors: int
+    lag: int  # UIs from the sent bit to the received one
+    rising: int
+    falling: int
     decisions: np.ndarray
+    sent: np.ndarray
     decision_times: np.ndarray
 
     @property
@@ -62,88 +70,17 @@ def fold(time, value, t_start, n_ui, ui):
     return np.interp(grid, time, value).reshape(n_ui, POINTS_PER_UI)
 
 
-def longest_clean_run(clean):
-    """Longest circular run of True, as (first index, length)."""
-    size = clean.size
-    if clean.all():
-        return 0, size
-    if not clean.any():
-        return 0, 0
-    first_dirty = int(np.argmin(clean))
-    rolled = np.roll(clean, -first_dirty)
+def longest_run(clean):
+    """Longest run of True, as (first index, length)."""
     best_start, best_length, run_start = 0, 0, None
-    for index, ok in enumerate(np.append(rolled, False)):
+    for index, ok in enumerate(np.append(clean, False)):
         if ok and run_start is None:
             run_start = index
         elif not ok and run_start is not None:
             if index - run_start > best_length:
                 best_start, best_length = run_start, index - run_start
             run_start = None
-    return (best_start + first_dirty) % size, best_length
-
-
-def measure_eye(time, value, t_start, n_ui, ui):
-    """Eye of n_ui unit intervals from t_start.
-
-    The crossing level is the level at which rising and falling crossings
-    gather most tightly in phase, so unequal rise and fall times do not bias
-    it. The width is the share of the UI in which no trace lies within
-    BAND x swing of the crossing level.
-    """
-    t_end = t_start + n_ui * ui
-    traces = fold(time, value, t_start, n_ui, ui)
-    low, high = np.percentile(traces, [2, 98])
-    if high - low <= 0:
-        raise MeasurementError("the waveform does not move")
-
-    best = None
-    for level in low + (high - low) * np.linspace(0.2, 0.8, 61):
-        when, _ = crossings(time, value, level, t_start, t_end)
-        if when.size < 2:
-            continue
-        centre, spread = circular_arc(when - t_start, ui)
-        if best is None or spread < best[2]:
-            best = (level, centre, spread)
-    if best is None:
-        raise MeasurementError("fewer than two crossings in the window")
-    level, crossing_phase, _ = best
-
-    phase_step = ui / POINTS_PER_UI
-    centre_phase = np.mod(crossing_phase + ui / 2, ui)
-    for _ in range(4):
-        column = int(round(centre_phase / phase_step)) % POINTS_PER_UI
-        samples = traces[:, column]
-        ones, zeros = samples[samples > level], samples[samples <= level]
-        if ones.size == 0 or zeros.size == 0:
-            raise MeasurementError("no ones or no zeros at the eye centre")
-        swing = ones.mean() - zeros.mean()
-        if swing <= 0:
-            raise MeasurementError("the eye is closed")
-        clean = ~np.any(np.abs(traces - level) < BAND * swing, axis=0)
-        first, length = longest_clean_run(clean)
-        if length == 0:
-            break
-        new_centre = np.mod((first + (length - 1) / 2) * phase_step, ui)
-        if abs(new_centre - centre_phase) < phase_step:
-            centre_phase = new_centre
-            break
-        centre_phase = new_centre
-
-    column = int(round(centre_phase / phase_step)) % POINTS_PER_UI
-    samples = traces[:, column]
-    ones, zeros = samples[samples > level], samples[samples <= level]
-    decision_times = t_start + column * phase_step + np.arange(n_ui) * ui
-    return Eye(
-        crossing_level=level,
-        crossing_phase=crossing_phase,
-        centre_phase=centre_phase,
-        width_ui=length / POINTS_PER_UI,
-        one_level=ones.mean(),
-        zero_level=zeros.mean(),
-        height=ones.min() - zeros.max(),
-        decisions=(samples > level).astype(int),
-        decision_times=decision_times,
-    )
+    return best_start, best_length
 
 
 def sent_bits(time, source, ui, at_times, lag):
@@ -161,17 +98,127 @@ def sent_bits(time, source, ui, at_times, lag):
     return (np.interp(sample_times, time, source) > middle).astype(int)
 
 
-def bit_errors(eye, time, source, ui, max_lag=8):
-    """Decisions against the source, at the lag of fewest errors (a pattern checker's lock)."""
+def lock(decisions, decision_times, time, source, ui, max_lag=MAX_LAG):
+    """Sent bits at the lag of fewest errors against the decisions (a pattern checker's lock)."""
     best = None
     for lag in range(max_lag + 1):
         try:
-            sent = sent_bits(time, source, ui, eye.decision_times, lag)
+            sent = sent_bits(time, source, ui, decision_times, lag)
         except MeasurementError:
             continue
-        errors = int(np.count_nonzero(sent != eye.decisions))
+        errors = int(np.count_nonzero(sent != decisions))
         if best is None or errors < best[0]:
-            best = (errors, lag)
+            best = (errors, lag, sent)
     if best is None:
         raise MeasurementError("no lag of the source covers the decisions")
     return best
+
+
+def bit_traces(time, value, centres, ui):
+    """One trace per bit from half a UI before its centre to half a UI after, POINTS_PER_UI + 1 samples."""
+    offsets = (np.arange(POINTS_PER_UI + 1) / POINTS_PER_UI - 0.5) * ui
+    return np.interp(centres[:, None] + offsets[None, :], time, value)
+
+
+def mean_crossing(traces, sent):
+    """Where the mean rising and mean falling traces meet, between two bit centres.
+
+    traces[k] runs from bit k's centre to half a UI past it, joined to the
+    first half of bit k + 1, so transition k -> k + 1 lies inside. Returns the
+    level, the position as a share of the UI after bit k's centre, and the
+    counts of rising and falling transitions.
+    """
+    half = POINTS_PER_UI // 2
+    spans = np.hstack([traces[:-1, half:], traces[1:, 1:half + 1]])
+    before, after = sent[:-1], sent[1:]
+    rising, falling = (before == 0) & (after == 1), (before == 1) & (after == 0)
+    if not rising.any() or not falling.any():
+        raise MeasurementError(f"the record holds {rising.sum()} rising and {falling.sum()} falling transitions")
+    gap = spans[rising].mean(axis=0) - spans[falling].mean(axis=0)
+    change = np.nonzero((gap[:-1] < 0) & (gap[1:] >= 0))[0]
+    if change.size != 1:
+        raise MeasurementError(f"the mean rising and falling traces meet {change.size} times in a UI")
+    index = int(change[0])
+    fraction = gap[index] / (gap[index] - gap[index + 1])
+    level = (spans[rising].mean(axis=0)[index] * (1 - fraction)
+             + spans[rising].mean(axis=0)[index + 1] * fraction)
+    return level, (index + fraction) / POINTS_PER_UI, int(rising.sum()), int(falling.sum())
+
+
+def measure_eye(time, value, source, t_start, n_ui, ui):
+    """Eye of the bits whose whole UI lies between t_start and t_start + n_ui UIs.
+
+    Each bit is judged by the bit that was sent, found at the lag of fewest
+    errors against the source. The crossing is where the mean rising and mean
+    falling traces meet, and the eye centre lies half a UI from it. The one and
+    zero levels are the means over the central LEVEL_SHARE of the UI. The width
+    is the longest run of phase in which every sent one lies above the crossing
+    plus BAND x swing and every sent zero below the crossing less it, so a
+    wrong bit closes the eye.
+    """
+    t_end = t_start + n_ui * ui
+    if t_start < time[0] or t_end > time[-1]:
+        raise MeasurementError(
+            f"window {t_start:.4g}..{t_end:.4g} s is not inside the waveform {time[0]:.4g}..{time[-1]:.4g} s")
+    traces = fold(time, value, t_start, n_ui, ui)
+    low, high = np.percentile(traces, [2, 98])
+    if high - low <= 0:
+        raise MeasurementError("the waveform does not move")
+
+    # FIRST CENTRE
+    # The phase farthest from mid-level on average, only to find the lag.
+    threshold = 0.5 * (low + high)
+    phase = float(np.argmax(np.abs(traces - threshold).mean(axis=0))) * ui / POINTS_PER_UI
+    step = ui / POINTS_PER_UI
+
+    previous = None
+    for _ in range(6):
+        centre = np.mod(phase, ui)
+        centres = t_start + centre + np.arange(n_ui) * ui
+        centres = centres[(centres - ui / 2 >= t_start) & (centres + ui / 2 <= t_end)]
+        decisions = (np.interp(centres, time, value) > threshold).astype(int)
+        errors, lag, sent = lock(decisions, centres, time, source, ui)
+        traces = bit_traces(time, value, centres, ui)
+        level, position, rising, falling = mean_crossing(traces, sent)
+        shift = position * ui - ui / 2
+        if abs(shift) < step and previous is not None and abs(level - previous) < 1e-4 * (high - low):
+            break
+        previous = threshold = level
+        phase = centre + shift
+    else:
+        raise MeasurementError("the eye centre does not settle")
+
+    # LEVELS AND WIDTH
+    offsets = np.arange(POINTS_PER_UI + 1) - POINTS_PER_UI // 2
+    central = np.abs(offsets) <= LEVEL_SHARE * POINTS_PER_UI / 2
+    ones, zeros = traces[sent == 1], traces[sent == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasurementError("no ones or no zeros were sent")
+    one_level, zero_level = ones[:, central].mean(), zeros[:, central].mean()
+    swing = one_level - zero_level
+    if swing <= 0:
+        raise MeasurementError("the sent ones do not lie above the sent zeros")
+    if min(level - zero_level, one_level - level) < RAIL_SHARE * swing:
+        raise MeasurementError(
+            f"the crossing at {100 * (level - zero_level) / swing:.3g}% of the swing is within "
+            f"{100 * RAIL_SHARE:.3g}% of a level")
+    clean = (ones > level + BAND * swing).all(axis=0) & (zeros < level - BAND * swing).all(axis=0)
+    _, length = longest_run(clean)
+
+    middle = POINTS_PER_UI // 2
+    return Eye(
+        crossing_level=float(level),
+        crossing_phase=float(np.mod(centre - ui / 2, ui)),
+        centre_phase=float(centre),
+        width_ui=length / POINTS_PER_UI,
+        one_level=float(one_level),
+        zero_level=float(zero_level),
+        height=float(ones[:, middle].min() - zeros[:, middle].max()),
+        errors=errors,
+        lag=lag,
+        rising=rising,
+        falling=falling,
+        decisions=decisions,
+        sent=sent,
+        decision_times=centres,
+    )

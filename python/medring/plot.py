@@ -49,7 +49,7 @@ def draw(folder, output, title):
         t_start, n_ui = meta["t_start"], int(meta["n_ui"])
 
     time, vj = table["time"], table["vj"]
-    eye = measure_eye(time, vj, t_start, n_ui, ui)
+    eye = measure_eye(time, vj, table["din"], t_start, n_ui, ui)
     # Two UIs with the eye centre at 0.5 and 1.5
     shift = eye.centre_phase + ui / 2
     traces = fold(time, vj, t_start + shift, n_ui - 2, ui)

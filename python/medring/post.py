@@ -12,7 +12,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from medring.eye import bit_errors, crossings, measure_eye  # noqa: E402
+from medring.eye import crossings, measure_eye  # noqa: E402
 from medring.stress import (Device, device_nets, driven_time, edge_onsets,  # noqa: E402
                             junction_min, masked_share_limit, masked_time, pad_margin,
                             settled_mask, worst_stress)
@@ -40,14 +40,14 @@ def prbs(folder):
     meta = read_record(folder / "meta.txt", ["t_stop", "ui", "t_start", "n_ui"])
     table = read_table(folder / "wave.dat", ["vj", "din"], t_stop=meta["t_stop"])
     ui = meta["ui"]
-    eye = measure_eye(table["time"], table["vj"], meta["t_start"], int(meta["n_ui"]), ui)
-    errors, lag = bit_errors(eye, table["time"], table["din"], ui)
+    eye = measure_eye(table["time"], table["vj"], table["din"], meta["t_start"], int(meta["n_ui"]), ui)
     print_figure("swing_vpp", eye.swing)
     print_figure("eye_width_ui", eye.width_ui)
     print_figure("eye_height_v", eye.height)
     print_figure("crossing_v", eye.crossing_level)
-    print_figure("prbs_bit_errors", errors)
-    print_figure("latency_ui", lag)
+    print_figure("crossing_pct", 100 * (eye.crossing_level - eye.zero_level) / eye.swing)
+    print_figure("prbs_bit_errors", eye.errors)
+    print_figure("latency_ui", eye.lag)
 
 
 def burst(folder, devices=OUTPUT_STAGE):
@@ -62,10 +62,9 @@ def burst(folder, devices=OUTPUT_STAGE):
 
     data_time = first_data_edge(table, vdd)
     n_bits = int(meta["n_bits"])
-    eye = measure_eye(time, table["vj"], data_time, n_bits, ui)
-    errors, lag = bit_errors(eye, time, table["din"], ui)
-    print_figure("bit_errors", errors)
-    print_figure("latency_ui", lag)
+    eye = measure_eye(time, table["vj"], table["din"], data_time, n_bits, ui)
+    print_figure("bit_errors", eye.errors)
+    print_figure("latency_ui", eye.lag)
     print_figure("burst_swing_vpp", eye.swing)
     print_figure("burst_eye_width_ui", eye.width_ui)
 
@@ -210,10 +209,9 @@ def burst_second(folder, devices=OUTPUT_STAGE):
         failures.append(f"second wake: {error}")
 
     data_time = first_data_edge(second, vdd)
-    eye = measure_eye(second["time"], second["vj"], data_time, int(meta["n_bits"]), ui)
-    errors, lag = bit_errors(eye, second["time"], second["din"], ui)
-    print_figure("second_bit_errors", errors)
-    print_figure("second_latency_ui", lag)
+    eye = measure_eye(second["time"], second["vj"], second["din"], data_time, int(meta["n_bits"]), ui)
+    print_figure("second_bit_errors", eye.errors)
+    print_figure("second_latency_ui", eye.lag)
     print_figure("second_swing_vpp", eye.swing)
     print_figure("second_eye_width_ui", eye.width_ui)
 
