@@ -1,4 +1,4 @@
-* medring edge: single edges of the transmit path with every stack device's stress
+* medring edge: single edges of the transmit path with the stress of every stack and pre-driver device
 .include $ROOT/spice/medring_core.sp
 .include $ROOT/benches/ring.inc
 
@@ -8,6 +8,8 @@
 
 .control
 set num_threads=1
+.include $ROOT/benches/edge_wave_save.inc
 .include $ROOT/benches/edge_run.inc
+.include $ROOT/benches/edge_wave.inc
 .endc
 .end

@@ -15,8 +15,9 @@ xlate_j xcore.xpre.xpl.j 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m={late_uni
 
 .control
 set num_threads=1
-save v(xcore.xpre.xph.k) v(xcore.xpre.xpl.j)
+.include $ROOT/benches/edge_wave_save.inc
 .include $ROOT/benches/edge_run.inc
 .include $ROOT/benches/edge_kick.inc
+.include $ROOT/benches/edge_wave.inc
 .endc
 .end

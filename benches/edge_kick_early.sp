@@ -32,8 +32,9 @@ xlag_gn xcore.gn 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m={lag_units}
 
 .control
 set num_threads=1
-save v(xcore.xpre.xph.k) v(xcore.xpre.xpl.j)
+.include $ROOT/benches/edge_wave_save.inc
 .include $ROOT/benches/edge_run.inc
 .include $ROOT/benches/edge_kick.inc
+.include $ROOT/benches/edge_wave.inc
 .endc
 .end

@@ -1,6 +1,11 @@
 .include $ROOT/benches/edge_save.inc
 tran 20p $&tstop
 
+* SUPPLY LEVELS
+define big(a, b) ((a) + (b) + abs((a) - (b)))/2
+let vh = v(vddh)
+let dv = v(dvdd)
+
 * LEVEL SHIFTERS AFTER THE OPERATING POINT
 * Before DRV_EN rises every shifter must sit in its power-down state: GP at
 * DVDD and GN at VSS, so the stack holds the pad at VDDH, and both tap
@@ -24,10 +29,6 @@ if tn_start > 0.1*vdd
   let shifter_wrong = shifter_wrong + 1
 end
 
-.include $ROOT/benches/edge_stress.inc
-meas tran pulse_stress_v max pstress from=0.6n to=$&tstop
-meas tran well_forward_v max fwd from=0.6n to=$&tstop
-
 * EDGE ONSETS
 * An edge starts when the pad leaves the level it held just before the edge
 * by 10% of the swing. The first edge follows a long settled level; its delay
@@ -35,7 +36,9 @@ meas tran well_forward_v max fwd from=0.6n to=$&tstop
 * the reading of each later edge's starting level 0.15 ns before that edge is
 * due at the pad. A de-emphasised level, or a lone bit that does not reach its
 * rail, still gives every edge its onset. The deck drives six edges, rising
-* first.
+* first. The onsets here place the fall time, the lone zero and the readings of
+* the decks built on this one; python/medring/post.py takes its own onsets,
+* the same way, for the stress windows.
 meas tran vl_mean avg v(vl) from=1n to=2.9n
 let swing = vh[0] - vl_mean
 let step = 0.1*swing
@@ -65,39 +68,6 @@ meas tran on3 when v(ring_k)=$&k3 rise=1 td=$&tc
 meas tran on4 when v(ring_k)=$&k4 fall=1 td=$&td
 meas tran on5 when v(ring_k)=$&k5 rise=1 td=$&te
 meas tran on6 when v(ring_k)=$&k6 fall=1 td=$&tf
-let e1 = on1 + 100p
-let e2 = on2 + 100p
-let e3 = on3 + 100p
-let e4 = on4 + 100p
-let e5 = on5 + 100p
-let e6 = on6 + 100p
-meas tran stress_peak_v max stress from=0.6n to=$&tstop
-meas tran set0 max stress from=0.6n to=$&on1
-meas tran set1 max stress from=$&e1 to=$&on2
-meas tran set2 max stress from=$&e2 to=$&on3
-meas tran set4 max stress from=$&e4 to=$&on5
-meas tran set6 max stress from=$&e6 to=$&tstop
-let stress_settled_v = big(big(set0, set1), big(big(set2, set4), set6))
-* Between the lone bits an onset may come less than 100 ps after the last
-* window opened, which leaves no settled time there.
-if on4 > e3
-  meas tran set3 max stress from=$&e3 to=$&on4
-  let stress_settled_v = big(stress_settled_v, set3)
-end
-if on6 > e5
-  meas tran set5 max stress from=$&e5 to=$&on6
-  let stress_settled_v = big(stress_settled_v, set5)
-end
-
-* PAD, JUNCTION AND VL
-meas tran pad_max max v(ring_k) from=0.6n to=$&tstop
-meas tran pad_min min v(ring_k) from=0.6n to=$&tstop
-meas tran junction_min_v min v(j) from=0.6n to=$&tstop
-let pad_margin_v = vh[0] - pad_max
-if pad_min < pad_margin_v
-  let pad_margin_v = pad_min
-end
-
 * GP AGAINST GN
 * Each gate's midpoint crossing on every edge; skew is the largest gap.
 let gp_mid = (vh[0] + dv[0])/2
@@ -141,10 +111,6 @@ let tz = on5 + 100p
 meas tran lone_zero_min min v(ring_k) from=$&on4 to=$&tz
 let lone_zero_pct = (lev4 - lone_zero_min)/swing*100
 
-echo "stress_peak_v = $&stress_peak_v"
-echo "stress_settled_v = $&stress_settled_v"
-echo "pad_margin_v = $&pad_margin_v"
-echo "junction_min_v = $&junction_min_v"
 echo "skew_ps = $&skew_ps"
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
@@ -153,7 +119,5 @@ echo "gp_lead_fall_ps = $&gp_lead_fall_ps"
 echo "vl_start_v = $&vl_mean"
 echo "shifter_wrong = $&shifter_wrong"
 echo "hold_release_margin_ps = $&hold_release_margin_ps"
-echo "pulse_stress_v = $&pulse_stress_v"
-echo "well_forward_v = $&well_forward_v"
 echo "fall_ps = $&fall_ps"
 echo "lone_zero_pct = $&lone_zero_pct"

@@ -25,6 +25,8 @@ LIMITS = {
     "junction_min_v": (0.0, "min"),
     "well_forward_v": (0.4, "max"),
     "pulse_stress_v": (2.1, "max"),
+    "predriver_stress_peak_v": (2.1, "max"),
+    "predriver_stress_settled_v": (1.98, "max"),
     "skew_ps": (20.0, "max"),
 }
 
@@ -51,6 +53,12 @@ class Run:
         if not lines:
             self.errors.append("no log")
         self.figures.update(figures_of(lines))
+        # Benches with a post-processor print their stress, pad, junction and well figures there
+        post = folder / "post.log"
+        if post.exists():
+            post_lines = post.read_text(errors="replace").splitlines()
+            self.errors += [line for line in post_lines if line.startswith("measurement failed")]
+            self.figures.update(figures_of(post_lines))
 
     def param(self, name):
         return float(self.params[name])
@@ -98,7 +106,7 @@ def kick(folder):
     steps = [(run.param("kick_late"), run) for run in late] + [(-run.param("kick_early"), run) for run in early]
     steps.sort(key=lambda step: (corner_order(step[1]), step[1].param("vl_code"), step[0]))
     names = ["stress_peak_v", "stress_settled_v", "pad_margin_v", "junction_min_v", "well_forward_v",
-             "pulse_stress_v", "skew_ps"]
+             "pulse_stress_v", "predriver_stress_peak_v", "predriver_stress_settled_v", "skew_ps"]
     rows = []
     for step, run in steps:
         label = "nominal" if step == 0 else f"{'late' if step > 0 else 'early'} {abs(int(step))}"
@@ -111,7 +119,7 @@ def kick(folder):
                        else cell(name, run.get(name), 1 if name == "skew_ps" else 3) for name in names])
     table(["Corner", "Code", "Kick", "PC shift (ps)", "NC shift (ps)", "Missed kicks",
            "Peak (V)", "Settled (V)", "Pad margin (mV)", "Junction (V)", "Well forward (V)",
-           "Carry devices (V)", "Skew (ps)"], rows)
+           "Carry devices (V)", "Pre-driver peak (V)", "Pre-driver settled (V)", "Skew (ps)"], rows)
 
 
 # DE-EMPHASIS

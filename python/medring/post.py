@@ -13,9 +13,10 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from medring.eye import bit_errors, crossings, measure_eye  # noqa: E402
-from medring.stress import (Device, device_nets, driven_time, edge_onsets,  # noqa: E402
-                            junction_min, masked_share_limit, masked_time, pad_margin,
-                            settled_mask, worst_stress)
+from medring.stress import (EDGE_SHARE, Device, Junction, device_nets, driven_time,  # noqa: E402
+                            edge_onsets, held_level_onset, junction_min, masked_share_limit,
+                            masked_time, pad_margin, settled_mask, worst_forward, worst_junction,
+                            worst_pad, worst_stress)
 from medring.wake import first_crossing, first_data_edge, wake_time  # noqa: E402
 from medring.waveform import MeasurementError, read_columns, read_record, read_table  # noqa: E402
 
@@ -280,8 +281,192 @@ def static(folder, devices=OUTPUT_STAGE):
         print(f"{label} stress at its end worst at {end_stress.device} {end_stress.pair}")
 
 
+# SINGLE-EDGE BENCH
+# Columns as benches/edge_wave.inc names them. The output stack, keepers and
+# tap legs give stress_peak_v and stress_settled_v, the hold, replica and clamp
+# devices of PC and NC give pulse_stress_v, and the pre-driver gives its own
+# pair of figures.
+TAP_LEGS = (
+    Device("MPS", gate="tp", source="tap_pn", drain="yp"),
+    Device("MPO", gate="tap_vbnh", source="dvdd", drain="tap_pn"),
+    Device("MNS", gate="tnb", source="tap_nn", drain="xn"),
+    Device("MNO", gate="tap_vbpt", source="dvdd", drain="tap_nn"),
+    Device("MTS", gate="tn", source="tap_tw", drain="vl"),
+    Device("MTO", gate="tap_vbnt", source="vss", drain="tap_tw"),
+)
+
+CARRY_DEVICES = (
+    Device("MH", gate="vss", source="dvdd", drain="pc"),
+    Device("MD", gate="pc", source="dvdd", drain="pc"),
+    Device("MCU", gate="ph_vb", source="pc", drain="dvdd"),
+    Device("MHN", gate="vddh", source="dvdd", drain="nc"),
+    Device("MDN", gate="nc", source="dvdd", drain="nc"),
+    Device("MCD", gate="pl_vbn", source="nc", drain="dvdd"),
+)
+
+# Drains in wells of another potential: M2's on the pad in its n-well on YP,
+# M3's in its p-well on XN, the p-drains on XN in n-wells at DVDD (MKN, MNS)
+# and the n-drains on YP in p-wells at DVDD (MKP, MPS).
+WELLS = (
+    Junction("M2 drain", anode="pad", cathode="yp"),
+    Junction("M3 drain", anode="xn", cathode="pad"),
+    Junction("MKN and MNS drains", anode="xn", cathode="dvdd"),
+    Junction("MKP and MPS drains", anode="dvdd", cathode="yp"),
+)
+
+
+def level_shifter(name, h, hb, yb, y):
+    """Latch, output inverters and hold of a high-domain lvlshift."""
+    return (
+        Device(f"{name}.MPL1", gate=hb, source="vddh", drain=h),
+        Device(f"{name}.MNL1", gate=hb, source="dvdd", drain=h),
+        Device(f"{name}.MPL2", gate=h, source="vddh", drain=hb),
+        Device(f"{name}.MNL2", gate=h, source="dvdd", drain=hb),
+        Device(f"{name}.MPO1", gate=h, source="vddh", drain=yb),
+        Device(f"{name}.MNO1", gate=h, source="dvdd", drain=yb),
+        Device(f"{name}.MPO2", gate=yb, source="vddh", drain=y),
+        Device(f"{name}.MNO2", gate=yb, source="dvdd", drain=y),
+        Device(f"{name}.MNH", gate="pdh", source="dvdd", drain=h),
+    )
+
+
+# Every device of the high domain (a terminal on VDDH or on a net between DVDD
+# and VDDH), those on K, J, PC and NC that the other figures leave out, the last
+# stages of the low-side gate and tap drivers, and the clamp bias. The input
+# inverters of the shifters and of pdshift stay within DVDD and are left out.
+PREDRIVER = (
+    # pdshift
+    Device("xpds.MN2L", gate="dvdd", source="pds_al", drain="pds_bl"),
+    Device("xpds.MP2L", gate="dvdd", source="pds_cl", drain="pds_bl"),
+    Device("xpds.MP1L", gate="pds_cr", source="vddh", drain="pds_cl"),
+    Device("xpds.MN2R", gate="dvdd", source="pds_ar", drain="pds_br"),
+    Device("xpds.MP2R", gate="dvdd", source="pds_cr", drain="pds_br"),
+    Device("xpds.MP1R", gate="pds_cl", source="vddh", drain="pds_cr"),
+    Device("xpds.MPO1", gate="pds_cr", source="vddh", drain="pds_pdhb"),
+    Device("xpds.MNO1", gate="pds_cr", source="dvdd", drain="pds_pdhb"),
+    Device("xpds.MPO2", gate="pds_pdhb", source="vddh", drain="pdh"),
+    Device("xpds.MNO2", gate="pds_pdhb", source="dvdd", drain="pdh"),
+    # high-domain level shifters
+    *level_shifter("xlsp", "lsp_h", "lsp_hb", "uhb", "uh"),
+    *level_shifter("xlst", "lst_h", "lst_hb", "tphb", "tph"),
+    # gatedrv_hi and the last stage of gatedrv_lo
+    Device("xgh.MP1", gate="uhb", source="vddh", drain="gh_mid"),
+    Device("xgh.MN1", gate="uhb", source="dvdd", drain="gh_mid"),
+    Device("xgh.MP2", gate="gh_mid", source="vddh", drain="gpb"),
+    Device("xgh.MN2", gate="gh_mid", source="dvdd", drain="gpb"),
+    Device("xgh.MP3", gate="gpb", source="vddh", drain="gp"),
+    Device("xgh.MN3", gate="gpb", source="dvdd", drain="gp"),
+    Device("xgl.MP3", gate="gnb", source="dvdd", drain="gn"),
+    Device("xgl.MN3", gate="gnb", source="vss", drain="gn"),
+    # tap drivers
+    Device("xtdp.MP1", gate="tphb", source="vddh", drain="tdp_m1"),
+    Device("xtdp.MN1", gate="tphb", source="dvdd", drain="tdp_m1"),
+    Device("xtdp.MP2", gate="tdp_m1", source="vddh", drain="tdp_m2"),
+    Device("xtdp.MN2", gate="tdp_m1", source="dvdd", drain="tdp_m2"),
+    Device("xtdp.MP3", gate="tdp_m2", source="vddh", drain="tp"),
+    Device("xtdp.MN3", gate="tdp_m2", source="dvdd", drain="tp"),
+    Device("xtdp.MP4", gate="tp", source="vddh", drain="tpb"),
+    Device("xtdp.MN4", gate="tp", source="dvdd", drain="tpb"),
+    Device("xtdn.MP3", gate="tdn_m2", source="dvdd", drain="tn"),
+    Device("xtdn.MN3", gate="tdn_m2", source="vss", drain="tn"),
+    Device("xtdn.MP4", gate="tn", source="dvdd", drain="tnb"),
+    Device("xtdn.MN4", gate="tn", source="vss", drain="tnb"),
+    # kick inverters, followers and clamp bias
+    Device("xph.MPK", gate="gpb", source="vddh", drain="ph_k"),
+    Device("xph.MNK", gate="gpb", source="dvdd", drain="ph_k"),
+    Device("xph.MVP", gate="yp", source="pc", drain="dvdd"),
+    Device("xph.MB1", gate="ph_vb", source="ph_bs", drain="ph_vb"),
+    Device("xph.MB2", gate="dvdd", source="vss", drain="ph_vb"),
+    Device("xph.MBS", gate="pdd", source="dvdd", drain="ph_bs"),
+    Device("xpl.MPJ", gate="gnb", source="dvdd", drain="pl_j"),
+    Device("xpl.MNJ", gate="gnb", source="vss", drain="pl_j"),
+    Device("xpl.MVN", gate="xn", source="nc", drain="dvdd"),
+    Device("xpl.MB1N", gate="pl_vbn", source="dvdd", drain="pl_vbn"),
+    Device("xpl.MB2N", gate="dvdd", source="vddh", drain="pl_vbn"),
+    # tap mirror to VDDH
+    Device("xtap.MCAS", gate="dvdd", source="tap_ip", drain="tap_ipc"),
+    Device("xtap.MPD", gate="tap_ipc", source="vddh", drain="tap_ipc"),
+    Device("xtap.MPM", gate="tap_ipc", source="vddh", drain="tap_vbnh"),
+    Device("xtap.MND", gate="tap_vbnh", source="dvdd", drain="tap_vbnh"),
+)
+
+# The data that benches/edge_pattern.inc drives, one bit a UI from tdata on,
+# after the bit that DIN holds when DRV_EN rises.
+EDGE_PATTERN = "0 1111 0000 1 0 1 000"
+FIRST_LEVEL_READ = 0.35e-9  # after tdata, ahead of the shortest latency to the pad
+LEVEL_LEAD = 0.15e-9  # later levels are read this long before their edge is due at the pad
+
+
+def single_edge_onsets(table, meta):
+    """Onsets of the first edge after DRV_EN rises and of every data edge, each with its name.
+
+    Each edge starts where the pad leaves the level it held just before by
+    EDGE_SHARE of the swing from VL to VDDH. The first data edge's level is
+    read FIRST_LEVEL_READ after tdata, and every later one's LEVEL_LEAD before
+    the edge is due at the pad, with the first data edge's latency.
+    """
+    time, pad, ui, tdata = table["time"], table["pad"], meta["ui"], meta["tdata"]
+    before = window(table, meta["stress_from"], tdata)
+    step = EDGE_SHARE * (float(table["vddh"][0]) - mean_over(before, "vl"))
+    bits = [int(bit) for bit in EDGE_PATTERN.replace(" ", "")]
+    edges = [(tdata + (index - 1) * ui, bits[index] == 0)
+             for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+
+    # The pad is held at VDDH until DRV_EN rises, and DIN is low, so it falls
+    first_read = edges[0][0] + FIRST_LEVEL_READ
+    enable = first_crossing(time, table["drv_en"], meta["vdd"] / 2, time[0], 1)
+    onsets = [("after DRV_EN", True, held_level_onset(time, pad, enable, True, step, first_read))]
+
+    due, falling = edges[0]
+    first = held_level_onset(time, pad, first_read, falling, step, edges[1][0] + FIRST_LEVEL_READ)
+    onsets.append(("data 1", falling, first))
+    read_delay = first - due - LEVEL_LEAD
+    reads = [later + read_delay for later, _ in edges[1:]] + [time[-1]]
+    for number, (due, falling) in enumerate(edges[1:]):
+        onset = held_level_onset(time, pad, reads[number], falling, step, reads[number + 1])
+        onsets.append((f"data {number + 2}", falling, onset))
+    return onsets
+
+
+def print_worst(name, worst, label):
+    print_figure(name, worst.value)
+    print(f"{label} at {worst.device} {worst.pair} {worst.time * 1e9:.3f} ns")
+
+
+def edge(folder):
+    """Stress, pad, junction, carry-device, well and pre-driver figures of the single-edge bench."""
+    meta = read_record(folder / "meta.txt", ["t_stop", "ui", "tdata", "stress_from", "vdd"])
+    wave = folder / "wave.dat"
+    stack = OUTPUT_STAGE + TAP_LEGS
+    nets = device_nets(stack + CARRY_DEVICES + PREDRIVER + WELLS, read_columns(wave))
+    columns = sorted(set(nets) | {"drv_en", "pad", "vj", "vddh", "vl"})
+    table = read_table(wave, columns, t_stop=meta["t_stop"])
+    time, begin = table["time"], meta["stress_from"]
+
+    onsets = single_edge_onsets(table, meta)
+    for label, falling, onset in onsets:
+        print(f"edge {label} {'falls' if falling else 'rises'} from {onset * 1e9:.3f} ns")
+    starts = np.array([onset for _, _, onset in onsets])
+    judged = time >= begin
+    settled = settled_mask(time, starts, begin)
+    driven = driven_time(time, table["drv_en"] > meta["vdd"] / 2, begin)
+    if driven <= 0:
+        raise MeasurementError("DRV_EN is never high after stress_from")
+
+    print_worst("stress_peak_v", worst_stress(table, stack, judged), "stress peak")
+    print_worst("stress_settled_v", worst_stress(table, stack, settled), "stress settled worst")
+    print_figure("stress_masked_pct", 100 * masked_time(starts, begin, time[-1]) / driven)
+    print_worst("pad_margin_v", worst_pad(table, judged), "pad margin")
+    print_worst("junction_min_v", worst_junction(table, judged), "junction minimum")
+    print_worst("pulse_stress_v", worst_stress(table, CARRY_DEVICES, judged), "carry stress peak")
+    print_worst("well_forward_v", worst_forward(table, WELLS, judged), "well forward worst")
+    print_worst("predriver_stress_peak_v", worst_stress(table, PREDRIVER, judged), "predriver stress peak")
+    print_worst("predriver_stress_settled_v", worst_stress(table, PREDRIVER, settled),
+                "predriver stress settled worst")
+
+
 BENCHES = {"prbs": prbs, "burst": burst, "burst_at_ready": burst_at_ready,
-           "burst_second": burst_second, "burst_wake": burst_wake, "static": static}
+           "burst_second": burst_second, "burst_wake": burst_wake, "static": static, "edge": edge}
 
 
 def main(argv):

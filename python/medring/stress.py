@@ -1,4 +1,4 @@
-"""Device stress, pad range and junction bias of the output stage from a burst waveform."""
+"""Device stress, pad range, junction bias and well forward bias from a bench's waveform."""
 
 from dataclasses import dataclass
 
@@ -21,6 +21,18 @@ class Device:
     @property
     def nets(self):
         return (self.gate, self.source, self.drain)
+
+
+@dataclass(frozen=True)
+class Junction:
+    """A drain or well diode, forward biased when its anode is above its cathode."""
+    name: str
+    anode: str
+    cathode: str
+
+    @property
+    def nets(self):
+        return (self.anode, self.cathode)
 
 
 @dataclass
@@ -119,6 +131,28 @@ def edge_onsets(time, pad, low, high, ui, enabled):
     return np.sort(np.array(rising + falling))
 
 
+def held_level_onset(time, pad, start, falling, step, end):
+    """First time after start, and before end, at which the pad is step beyond its level at start.
+
+    The level is the one the pad holds just before the edge, so a
+    de-emphasised level or a lone bit short of its rail still gives the onset.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"no time to search an edge in from {start:.4g} to {end:.4g} s")
+    level = float(np.interp(start, time, pad))
+    sign = -1.0 if falling else 1.0
+    target = level + sign * step
+    beyond = np.nonzero((time > start) & (time <= end) & (sign * pad >= sign * target))[0]
+    if beyond.size == 0:
+        direction = "fall" if falling else "rise"
+        raise MeasurementError(f"the pad does not {direction} {step:.3g} V from {level:.4g} V "
+                               f"between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
+    index = beyond[0]
+    if time[index - 1] <= start:
+        return float(start + (target - level) / (pad[index] - level) * (time[index] - start))
+    return float(crossing_time(time, pad, index - 1, target))
+
+
 # SETTLED WINDOW
 
 def settled_mask(time, onsets, begin):
@@ -152,20 +186,47 @@ def masked_share_limit(ui):
     return PRBS7_EDGE_DENSITY * SETTLE_AFTER_EDGE / ui
 
 
-# PAD AND JUNCTION
+# PAD, JUNCTION AND WELLS
 
 def pad_margin(table, begin):
     """Least distance of the pad from 0 V and from VDDH."""
-    keep = table["time"] >= begin
-    if not keep.any():
-        raise MeasurementError("no time left to judge the pad")
-    pad, vddh = table["pad"][keep], table["vddh"][keep]
-    return float(min(pad.min(), (vddh - pad).min()))
+    return worst_pad(table, table["time"] >= begin).value
 
 
 def junction_min(table, begin):
     """Least reverse bias on the ring junction."""
-    keep = table["time"] >= begin
-    if not keep.any():
+    return worst_junction(table, table["time"] >= begin).value
+
+
+def worst_pad(table, mask):
+    """Least distance of the pad from 0 V and from VDDH where mask is true, with its side and time."""
+    if not mask.any():
+        raise MeasurementError("no time left to judge the pad")
+    to_ground, to_vddh = table["pad"], table["vddh"] - table["pad"]
+    low, high = int(np.argmin(np.where(mask, to_ground, np.inf))), int(np.argmin(np.where(mask, to_vddh, np.inf)))
+    if to_ground[low] <= to_vddh[high]:
+        return Worst(float(to_ground[low]), "pad", "above 0 V", float(table["time"][low]))
+    return Worst(float(to_vddh[high]), "pad", "below VDDH", float(table["time"][high]))
+
+
+def worst_junction(table, mask):
+    """Least reverse bias on the ring junction where mask is true, with its time."""
+    if not mask.any():
         raise MeasurementError("no time left to judge the junction")
-    return float(table["vj"][keep].min())
+    index = int(np.argmin(np.where(mask, table["vj"], np.inf)))
+    return Worst(float(table["vj"][index]), "ring junction", "reverse bias", float(table["time"][index]))
+
+
+def worst_forward(table, junctions, mask):
+    """The largest forward bias over the junctions, at the times where mask is true."""
+    device_nets(junctions, table)
+    if not mask.any():
+        raise MeasurementError("no time left to judge the wells")
+    worst = None
+    for junction in junctions:
+        bias = table[junction.anode] - table[junction.cathode]
+        index = int(np.argmax(np.where(mask, bias, -np.inf)))
+        if worst is None or bias[index] > worst.value:
+            worst = Worst(float(bias[index]), junction.name, "forward", float(table["time"][index]))
+    return worst
+

@@ -121,3 +121,78 @@ def write_run(folder, columns, record):
     with open(folder / "meta.txt", "w") as handle:
         for key, value in record.items():
             handle.write(f"{key} = {value!r}\n")
+
+
+def edge_run(ui=400e-12, ramp=60e-12, latency=600e-12, first_edge=2e-9, lone_zero=0.0):
+    """Waveforms and record of a single-edge run of an ideal driver, with ringing after DRV_EN.
+
+    The pad is held at its high level until first_edge, after DRV_EN rises,
+    then falls and follows the pattern of benches/edge_pattern.inc from
+    tdata + latency on. Every node of the stack moves with the pad's share of
+    its swing, as in burst_run, and every other node holds a level inside its
+    domain, so that no terminal pair exceeds DVDD. VL dips twice after the
+    first edge, so that M4 sees 2.03 V 70 ps and 1.9 V 150 ps after its onset.
+    The lone zero falls to lone_zero of the pad's swing.
+    Returns the columns, the record and the start times of the pad's edges
+    with their directions, the one after DRV_EN first.
+    """
+    vdd, vddh, vl_level, pad_high = 1.8, 3.6, 0.2, 3.55
+    drive_on, tdata = 0.5e-9, 4.5e-9
+    t_stop = tdata + 14 * ui + 1.2e-9
+    bits = [int(bit) for bit in "11110000101000"]
+
+    # Pad share: high until first_edge, then the pattern after latency
+    times, share = [0.0, first_edge, first_edge + ramp], [1.0, 1.0, 0.0]
+    edges = [(first_edge, True)]
+    for index, bit in enumerate(bits):
+        before = bits[index - 1] if index else 0
+        if bit != before:
+            lone = bit == 0 and before == 1 and bits[index + 1] == 1
+            start = tdata + latency + index * ui
+            times += [start, start + ramp]
+            share += [share[-1], lone_zero if lone else float(bit)]
+            edges.append((start, bit == 0))
+    times.append(t_stop)
+    share.append(share[-1])
+
+    grid = femtoseconds(np.concatenate([np.arange(0, t_stop + 1e-13, 20e-12), times]))
+    grid = grid[grid <= t_stop]
+    s = pwl(grid, times, share)
+    flat = np.ones_like(grid)
+    columns = {
+        "time": grid,
+        "drv_en": pwl(grid, [0, drive_on, drive_on + 30e-12, t_stop], [0, 0, vdd, vdd]),
+        "vddh": vddh * flat,
+        "dvdd": vdd * flat,
+        "vl": vl_level * flat,
+        "vss": 0 * flat,
+        "pad": vl_level + (pad_high - vl_level) * s,
+        "gp": vddh - vdd * s,
+        "yp": vdd + (vddh - vdd) * s,
+        "xn": vl_level + (vdd - vl_level) * s,
+        "gn": vdd - (vdd - vl_level) * s,
+        "pc": vdd * flat,
+        "nc": vdd * flat,
+    }
+    columns["vj"] = columns["pad"].copy()
+
+    # Tap, carry and pre-driver nodes at rest
+    high_domain = ("gpb", "uh", "uhb", "tph", "tphb", "tpb", "pdh", "pds_bl", "pds_br", "pds_cl", "pds_cr",
+                   "pds_pdhb", "lsp_h", "lsp_hb", "lst_h", "lst_hb", "gh_mid", "tdp_m1", "tdp_m2", "ph_k",
+                   "tap_ipc")
+    for name in high_domain:
+        columns[name] = 2.7 * flat
+    for name in ("gnb", "pds_al", "pds_ar", "tdn_m2", "pl_j", "tap_ip"):
+        columns[name] = 0.9 * flat
+    levels = {"tp": vdd, "tn": 0, "tnb": 0, "pdd": 0, "tap_pn": vdd, "tap_nn": 0, "tap_tw": 0,
+              "tap_vbnh": 2.5, "tap_vbpt": 1.0, "tap_vbnt": 0.5, "ph_vb": 1.0, "ph_bs": 1.4, "pl_vbn": 2.5}
+    for name, value in levels.items():
+        columns[name] = value * flat
+
+    # Ringing of the first edge
+    onset = first_edge + ramp * 0.1 * (vddh - vl_level) / (pad_high - vl_level)
+    for delay, stress in ((70e-12, 2.03), (150e-12, 1.9)):
+        set_pulse(columns, "vl", onset + delay - 1e-12, onset + delay + 1e-12, vdd - stress)
+
+    record = {"t_stop": t_stop, "ui": ui, "tdata": tdata, "stress_from": 0.6e-9, "vdd": vdd}
+    return columns, record, edges

@@ -27,9 +27,18 @@ files that edge.sp and these decks share:
 | benches/edge_pattern.inc | data pattern 0 1111 0000 1 0 1 000 and the rise of DRV_EN |
 | benches/edge_setup.inc | supplies, static pins and enables, medring_core and the ring |
 | benches/edge_save.inc | saved nodes |
-| benches/edge_stress.inc | device stress, carry-device stress and well forward bias against time |
-| benches/edge_run.inc | the transient and every figure that edge.sp prints |
+| benches/edge_wave_save.inc | pre-driver nodes that the stress figures read |
+| benches/edge_run.inc | the transient and the figures that ngspice measures: shifter states, skew, hold release, fall time and lone zero |
+| benches/edge_wave.inc | wave.dat and meta.txt for `python3 python/medring/post.py edge` |
+| benches/edge_stress.inc | device stress, carry-device stress and well forward bias against time, for edge_powerdown.sp |
 | benches/edge_kick.inc | kick-node crossings against the main gate |
+
+The stress, pad, junction, carry-device, well and pre-driver figures of
+edge.sp, edge_kick.sp and edge_kick_early.sp come from python/medring/post.py,
+which reads the waveforms that edge_wave.inc writes. Its onsets follow the
+deck's rule and add the first edge after DRV_EN rises, so that the 100 ps after
+it are left out of the settled figures too. edge_powerdown.sp still measures
+its figures in ngspice.
 
 edge.sp prints exactly the same figures as before the split. We ran the
 original deck and the new one at tt, codes 0 and 15, EQ 0 and 15, and every
