@@ -2,7 +2,7 @@
 # Runs the sequencer bench in Verilator and in Icarus (the reset test), from the project root.
 set -euo pipefail
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-sources=(tests/seq/seq_bench.sv rtl/medring_seq.sv)
+sources=(tests/seq/seq_model.sv tests/seq/seq_bench.sv rtl/medring_seq.sv)
 out=build/seqbench
 rm -rf "$out"
 mkdir -p "$out"
