@@ -53,6 +53,7 @@ report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 puts "setup [worst_slack -max]"
 puts "hold [worst_slack -min]"
+source $root/flow/clock_gate.tcl
 TCL
   openroad -no_init -exit "sta_$corner.tcl" > "sta_$corner.log" 2>&1 \
     || { echo "timing failed at $corner, see $work/sta_$corner.log" >&2; exit 1; }
@@ -68,6 +69,9 @@ read_worst() {
 }
 setup=$(read_worst setup) || { echo "no setup slack in $work/sta_*.log" >&2; exit 1; }
 hold=$(read_worst hold) || { echo "no hold slack in $work/sta_*.log" >&2; exit 1; }
+gate_close=$(read_worst gate_close) || { echo "no gate_close in $work/sta_*.log" >&2; exit 1; }
+gate_pulse=$(read_worst gate_pulse) || { echo "no gate_pulse in $work/sta_*.log" >&2; exit 1; }
+gate_handoff=$(read_worst gate_handoff) || { echo "no gate_handoff in $work/sta_*.log" >&2; exit 1; }
 
 # ROUTE VIOLATIONS
 violations=$(python3 -c '
@@ -75,6 +79,24 @@ import json, sys
 print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))
 ' "$logs/5_2_route.json") || { echo "no violation count in $logs/5_2_route.json" >&2; exit 1; }
 
+# GATE-LEVEL SIMULATION
+# The kit's functional models delay only the flops. 100 ps keeps every flop
+# output change after the edge that caused it, ahead of the clock tree.
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -DGATE_LEVEL -s seq_bench -o gate.vvp \
+    "$root/tests/seq/seq_model.sv" "$root/tests/seq/seq_bench.sv" "$results/6_final.v" \
+    "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" > gate_build.log 2>&1 \
+  || { echo "gate-level build failed, see $work/gate_build.log" >&2; exit 1; }
+vvp -n gate.vvp > gate.log 2>&1 || { echo "gate-level simulation failed, see $work/gate.log" >&2; exit 1; }
+for name in gate_failures gate_unknowns; do
+  grep -q "^$name = [0-9]*$" gate.log || { echo "gate-level simulation printed no $name" >&2; exit 1; }
+done
+grep -E '^(FAIL|UNKNOWN|MODEL) ' gate.log | head -n 40 >&2 || true
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+echo "clock_gate_close_ns = $gate_close"
+echo "last_pulse_slack_ns = $gate_pulse"
+echo "clock_gate_handoff_ns = $gate_handoff"
+grep -E '^gate_(failures|unknowns) = ' gate.log

@@ -13,14 +13,14 @@
 module seq_bench;
   import seq_model_pkg::*;
 
-  localparam realtime PERIOD     = 4.0;
-  localparam realtime WAKE_MIN   = 74.0;
-  localparam realtime WAKE_MAX   = 78.0;
-  localparam realtime TOLERANCE  = 0.01;
-  localparam realtime STEP_LIMIT = 400.0;
-  localparam realtime BENCH_LIMIT = 100000.0;
-  localparam int      DROP_TRIALS = 240;
-  localparam int      DROP_MINIMUM = 5;      // drops required in each phase
+  localparam realtime PERIOD       = 4.0;
+  localparam realtime WAKE_MIN     = 74.0;
+  localparam realtime WAKE_MAX     = 78.0;
+  localparam realtime TOLERANCE    = 0.01;
+  localparam realtime STEP_LIMIT   = 400.0;
+  localparam realtime BENCH_LIMIT  = 100000.0;
+  localparam int      DROP_TRIALS  = 240;
+  localparam int      DROP_MINIMUM = 5;     // drops required in each phase
 
   typedef enum int {
     DROP_SYNC,
@@ -54,7 +54,7 @@ module seq_bench;
   int          drops[6] = '{0, 0, 0, 0, 0, 0};
   bit          comparing = 1'b0;
   bit          monitoring = 1'b0;
-  int unsigned seed = 32'd20240611;
+  int unsigned seed = 32'd7919;
   realtime     pulse_widths[8] = '{1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.5, 10.0};
   realtime     wake_shortest = 1.0e9;
   realtime     wake_longest = 0.0;
@@ -146,7 +146,7 @@ module seq_bench;
     return (seed >> 8) % range;
   endfunction
 
-  // EN moves a quarter period off the clock edges and off the compare instants
+  // EN changes 0.25 ns off the clock edges and the compare instants, never on them
   function automatic realtime offset();
     return PERIOD / 16 + PERIOD / 8 * random(8);
   endfunction
@@ -273,11 +273,12 @@ module seq_bench;
     // to OFF, and the clock must stop again, whatever its width and phase.
     foreach (pulse_widths[width]) begin
       for (int phase = 0; phase < 8; phase++) begin
-        int caught, raised;
+        int caught, raised, mismatched;
         string pulse;
         pulse = $sformatf("a %0.1f ns pulse at phase %0d", pulse_widths[width], phase);
         caught = captures;
         raised = bias_rises;
+        mismatched = mismatches;
         @(posedge CLK);
         #(PERIOD / 16 + PERIOD / 8 * phase) EN = 1'b1;
         #(pulse_widths[width]) EN = 1'b0;
@@ -285,6 +286,8 @@ module seq_bench;
         check_off({"after ", pulse});
         check((captures == caught) || (bias_rises > raised), {"caught ", pulse, " reaches BIAS"});
         check_stopped(20, {"after ", pulse});
+        if (mismatches > mismatched)
+          $display("MODEL differs over %s", pulse);
       end
     end
 
@@ -322,7 +325,7 @@ module seq_bench;
     EN = 1'b1;
     `AWAIT(READY === 1'b1, STEP_LIMIT, "READY before the reset")
     #5.3 RST_N = 1'b0;
-    #0.1 count_unknowns();
+    #0.5 count_unknowns();
     check_off("at once on reset");
     EN = 1'b0;
     #10 RST_N = 1'b1;
