@@ -34,8 +34,9 @@ covers the finding in this release, and says where that is still missing.
      - A comparator in the precharge block stops the fast source one code short.
        The op-amp output is clamped just below the shunt threshold while VL is
        low. BIAS lasts 20 ns, CHARGE and SETTLE 24 ns each.
-     - Row wake on the burst bench at codes 0 and 15. The recorded wake-up after a
-       20 ns power-down is not made yet.
+     - Row wake on the burst bench at codes 0 and 15, and the recorded
+       wake_short_powerdown run (`make burst_records`, doc/burst_records.md),
+       which wakes again after 20 ns of power-down.
    * - DR-3
      - ff_hot, power-down with CLK running: the flops' clock pins alone draw about
        90 uA, and d_cosim shows no current.
@@ -383,3 +384,123 @@ findings:
      - One-way clamps biased one threshold from DVDD; the hold, replica and
        clamp devices are in their own stress figure.
      - Row edge_carry_stress.
+
+Review of the third landing
+---------------------------
+
+After the output stage, the tap and the precharge were drawn and extracted,
+the netlists, layouts, measurement code and documents were read again, with
+the single-edge bench at ss_cold and ff_hot with every node saved, the prbs
+bench at tt and ss_cold, the tap's leg bench at the three corners, and trial
+edits on copies. RV-13 is the sequencer finding of the first landing's review,
+which is covered with the sequencer's reference bench. The rows whose fix
+belongs to the next cut of the transmit path say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-13
+     - A one-flop synchroniser, LOOP_EN low during BIAS, and EN dropped during
+       CHARGE (READY and DRV_EN raised with EN low) each passed the sequencer
+       bench.
+     - serious
+     - SEQ_FIX
+     - SEQ_COVER
+   * - RV-15
+     - ss_cold, 2.5 Gb/s, code 4: the crossing search was flat over 0.3 V and
+       picked 1.79 V, where the eye read 0.6525 UI. Where the mean rising and
+       falling traces meet (2.05 V, 58% of the swing) it reads 0.64 UI.
+     - serious
+     - The crossing is where the mean rising and mean falling traces meet,
+       each transition classified by the bit that was sent. The levels are
+       means over the central 20% of the UI, and the width is the longest run
+       of phase in which every sent one lies above the crossing plus 20% of the
+       swing and every sent zero below it less 20%. A crossing within 10% of
+       the swing of a level is refused.
+     - pytest (linear edges, late rising edges, alternating jitter, a
+       pattern-dependent delay, a crossing low in the swing, a crossing near a
+       level and a record of rising edges only, each tight enough to tell a
+       band of half or twice the width apart), and row eye_width at every
+       corner, now on the pending list at ss_cold.
+   * - RV-16
+     - 4 Gb/s: the eye read 0.245 UI at ss_cold with 14 bit errors in 127 bits,
+       and a lone one stopping at 15% of the swing counted as open eye.
+     - serious
+     - As RV-15: each trace is judged by its sent bit, so a wrong bit closes
+       the eye. The prbs bench's bit errors have their own row.
+     - pytest (the lone one reads 1 error and 0 UI), and row prbs_bit_errors at
+       every corner.
+   * - RV-17
+     - ff_hot, code 0: the feed-through of GNB through CFN and of GPB into GP
+       and K overstresses M3 and M2 5 to 72 ps before the pad's 10% onset, in
+       the settled window.
+     - serious
+     - Time each feed-through with the device it serves. Not built yet.
+     - Not built yet. Rows stress_settled and edge_stress_settled stand on the
+       pending list.
+   * - RV-18
+     - ss_cold, code 0, the rising edge after a lone zero: M4 lets go about
+       60 ps before M2 conducts, and the pad and junction reach -41 and -36 mV.
+     - serious
+     - Separate the PC carry, the NC reverse kick and M4's turn-off in time.
+       Not built yet.
+     - Not built yet. Rows pad_range, junction_reverse, edge_pad_range and
+       edge_junction stand on the pending list.
+   * - RV-19
+     - ff_hot, code 15: the reverse kick pulls NC to 1.576 V while the clamp
+       bias vbn sags through MCD's gate, and MHN sees 2.204 V.
+     - serious
+     - CARRY_FIX
+     - CARRY_COVER
+   * - RV-20
+     - ff_hot: MPK, the last PMOS of gatedrv_hi, MNJ and MNK reach 2.00 to
+       2.04 V, and no row judged them.
+     - serious
+     - Every device with a terminal on VDDH, GPB, GP, K, J, PC or NC, the last
+       stages of the low-side drivers and the clamp bias are judged on the
+       single-edge bench. The overshoots themselves are removed with RV-17,
+       not built yet.
+     - Rows edge_predriver_peak and edge_predriver_settled at every corner,
+       codes 0 and 15, FFE off and on; both missed and on the pending list,
+       set by the static power-down shifter (up to 2.66 V at ff_hot).
+   * - RV-21
+     - ff_hot: the first window of the single-edge bench ran up to the first
+       data edge and took the falling edge after DRV_EN as settled.
+     - minor
+     - The edge after DRV_EN rises has its onset like a data edge.
+     - tests/test_edge.py, on a synthetic run folder.
+   * - RV-22
+     - The tap's full scale is 3.4 to 7.0 least weights short: the mirrors have
+       no headroom at full weight and the N least weight is eight times weaker
+       than the P one.
+     - serious
+     - A new current plan for the tap. Not built yet.
+     - Not built yet. Row tap_full_scale of signoff/ffetap.toml stands on the
+       pending list.
+   * - RV-23
+     - Mirror references drawn with other fingers than their outputs (ratio 109
+       instead of 90 at ss_cold).
+     - moderate
+     - Every reference with the finger and length of its output. Not built yet.
+     - Not built yet. Row tap_full_scale.
+   * - RV-24
+     - Four slips passed every test: the eye height from the mean levels, M1's
+       source mapped to YP in post.py, the junction read from the pad, and the
+       crossing search narrowed to 30 to 70% of the swing.
+     - moderate
+     - A case for each.
+     - pytest: the inner opening with a lone one at 80%, a GP dip that only M1
+       sees from VDDH, a junction dip that the pad does not share, and crossings
+       at 12% and 25% of the swing that must be measured.
+   * - RV-25
+     - Documents named the wrong run in five places, and RV-13 had no row here.
+     - minor
+     - Each corrected.
+     - README.md, doc/corners.md, doc/burst_records.md, doc/design_notes.md
+       and this table.

@@ -150,9 +150,10 @@ the run simulated, and is the same for every run here.
 The host clock keeps running in READY, as it does in every bench, and its
 edges force about 60 time points into each 4 ns period whatever the ceiling. We
 raised the ceiling from 100 ps to 1 ns for static_midnode and checked the
-change on a version with 0.3 us phases at ff_hot, code 15, on one set of leaf
-netlists (`signoff sim benches/runs/burst_records.toml static_midnode --at
-tstatic=3e-7 --at tmax=1e-9,1e-10`, 2026-12-20, schematic).
+change on a version with 0.3 us phases at ff_hot, code 15 (`signoff sim
+benches/runs/burst_records.toml static_midnode --at tstatic=3e-7 --at
+tmax=1e-9,1e-10`, 2026-12-20, on the schematic of commit 4ec1d95, the circuits
+of the other runs on this page).
 
 | Ceiling | Peak stress (V) | Settled stress, static one (V) | Pad margin (V) | Junction (V) | YP drift, one (uV) | Run (s) |
 |---|---|---|---|---|---|---|
