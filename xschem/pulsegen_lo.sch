@@ -32,8 +32,8 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=DVDD}
 T {kick, rises with GN from the same GNB and charges CN within the edge; high threshold, since it is off and leaking 10 uA at ff_hot in power-down with the standard device} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNJ
 L=0.15
-W=34
-nf=7
+W=17
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=J}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {J return, an eighth of MPJ so the reverse kick is spread over the rising edge} 480 40 0 0 0.2 0.2 {}
+T {J return, 17 um, a twenty-third of MPJ: the reverse kick through CN is spread over about 150 ps, which MHN and MCD follow, and J is back near 0 within the UI} 480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=J}
 C {lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=NC}
@@ -94,8 +94,8 @@ C {lab_pin.sym} 440 200 0 0 {name=l18 sig_type=std_logic lab=DVDD}
 T {hold, always on: returns NC to DVDD after the edge, NMOS like M3 and M4} 480 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MCD
 L=0.15
-W=64
-nf=13
+W=128
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ C {lab_pin.sym} 860 170 0 0 {name=l19 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 820 200 0 0 {name=l20 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 230 0 0 {name=l21 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 860 200 0 0 {name=l22 sig_type=std_logic lab=DVDD}
-T {one-way clamp, gate one threshold above DVDD: takes the reverse kick below DVDD} 900 240 0 0 0.2 0.2 {}
+T {one-way clamp, gate one threshold above DVDD: takes the reverse kick below DVDD; 128 um, since its overdrive is only the dip of NC below DVDD, and at 64 um it gave half the current of MHN at the deepest point} 900 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MB1N
 L=0.15
 W=1
@@ -168,3 +168,7 @@ C {lab_pin.sym} 2080 200 0 0 {name=l32 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 2120 230 0 0 {name=l33 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 2120 200 0 0 {name=l34 sig_type=std_logic lab=VDDH}
 T {ends the carry from XN: high-threshold PMOS pulls NC down once NC - XN passes about 1.3 V} 2160 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 200 0 0 {name=CVBN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2520 170 0 0 {name=l35 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2520 230 0 0 {name=l36 sig_type=std_logic lab=DVDD}
+T {clamp bias reservoir, 0.8 pF (20 x 20 um, 400 um2) against about 80 fF of MCD gate: vbn held within 30 mV while the reverse kick pulls NC below DVDD} 2580 240 0 0 0.2 0.2 {}
