@@ -124,27 +124,36 @@ def test_prbs_periods():
 # PARAMETERS FROM RUNS
 
 def synthetic_runs(folder, rise_tau=35e-12, fall_tau=25e-12, delay=600e-12):
-    """An edge run with RC edges and a VL jump of known size, and a noise record."""
+    """An edge run of an RC driver with a VL jump of known size after the long fall, and a noise record."""
     edges = folder / "edges"
     edges.mkdir()
-    t_drive, t_rise, t_fall, t_stop = 0.5e-9, 20.5e-9, 28.5e-9, 48.5e-9
+    t_drive, t_rise, t_fall, t_context = 0.5e-9, 20.5e-9, 28.5e-9, 48.5e-9
+    t_stop = t_context + 20 * UI
     time = np.arange(0, t_stop + 1e-12, 2e-12)
-    state = np.zeros_like(time)
-    for edge, tau, sense in ((t_rise, rise_tau, 1), (t_fall, fall_tau, -1)):
+    din_edges = [(t_rise, 1), (t_fall, -1)]
+    previous = 0
+    for index, bit in enumerate("1011001110001010" + "0"):
+        if int(bit) != previous:
+            din_edges.append((t_context + index * UI, int(bit) - previous))
+            previous = int(bit)
+    state, din = np.zeros_like(time), np.zeros_like(time)
+    for edge, sense in din_edges:
+        tau = rise_tau if sense > 0 else fall_tau
         age = time - (edge + 15e-12 + delay - tau * np.log(2))
         state += sense * np.where(age > 0, 1 - np.exp(-np.clip(age, 0, None) / tau), 0)
+        din += sense * 1.8 * np.clip((time - edge) / 30e-12, 0, 1)
     jump = np.where(time > t_fall + 0.8e-9, 0.04 * np.exp(-(time - t_fall - 0.8e-9) / 5e-9), 0)
     vl = 0.197 + jump
     vj = vl + (ONE - vl) * state
     gp = np.interp(time, [t_rise, t_rise + 60e-12], [3.6, 1.8])
     gn = np.interp(time, [t_fall, t_fall + 30e-12], [0.0, 1.8])
-    columns = {"time": time, "vj": vj, "vl": vl, "din": 1.8 * state, "gp": gp, "gn": gn}
+    columns = {"time": time, "vj": vj, "vl": vl, "din": din, "gp": gp, "gn": gn}
     with (edges / "edges.dat").open("w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in np.column_stack(list(columns.values())):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    (edges / "edges.txt").write_text(
-        f"t_stop = {t_stop}\nui = {UI}\nt_drive = {t_drive}\nt_rise = {t_rise}\nt_fall = {t_fall}\n")
+    (edges / "edges.txt").write_text(f"t_stop = {t_stop}\nui = {UI}\nt_drive = {t_drive}\nt_rise = {t_rise}\n"
+                                     f"t_fall = {t_fall}\nt_context = {t_context}\n")
     noise = folder / "noise.txt"
     noise.write_text("gp_trip_v = 2.7\ngp_noise_v = 0.03\ngn_trip_v = 0.9\ngn_noise_v = 0.06\n")
     return edges, noise

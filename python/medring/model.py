@@ -166,18 +166,6 @@ def model_eye(parameters, order=7, periods=2, seed=SEED):
 
 # PARAMETERS FROM THE BLOCK RUNS
 
-def edge_fit(time, value, from_level, to_level, din_edge):
-    """Delay of the 50% point from the DIN edge, and the time constant from the 10% and 90% points."""
-    swing = to_level - from_level
-    points = {}
-    for share in (0.1, 0.5, 0.9):
-        when, _ = crossings(time, value, from_level + share * swing, din_edge, time[-1])
-        if when.size == 0:
-            raise MeasurementError(f"the junction never reaches {100 * share:.0f}% of its edge")
-        points[share] = when[0]
-    return points[0.5] - din_edge, (points[0.9] - points[0.1]) / np.log(9)
-
-
 def mean_between(time, value, begin, end):
     keep = (time >= begin) & (time <= end)
     if not keep.any():
@@ -206,13 +194,37 @@ def tail_time_constant(time, value, level, begin, end):
     return -1 / slope
 
 
+def context_edges(time, vj, din, zero, one, begin, vdd):
+    """Delay and time constant of the junction edges that follow each DIN edge after begin, by direction.
+
+    The 50% point gives the delay from the DIN edge, and the 30% to 70% time
+    gives the time constant of an exponential edge, tau ln(7/3).
+    """
+    edges, senses = crossings(time, din, vdd / 2, begin, time[-1])
+    if edges.size < 4:
+        raise MeasurementError(f"{edges.size} DIN edges after {begin:.4g} s, too few to fit")
+    fits = {1: [], -1: []}
+    for edge, sense in zip(edges, senses):
+        points = []
+        for share in (0.3, 0.5, 0.7):
+            level = zero + share * (one - zero) if sense > 0 else one - share * (one - zero)
+            when, found = crossings(time, vj, level, edge + 0.2e-9, time[-1])
+            when = when[found == sense]
+            if when.size == 0:
+                raise MeasurementError(f"the junction edge after the DIN edge at {edge:.4g} s is not complete")
+            points.append(when[0])
+        fits[int(sense)].append((points[1] - edge, (points[2] - points[0]) / np.log(7 / 3)))
+    return {sense: np.median(np.array(values), axis=0) for sense, values in fits.items()}
+
+
 def parameters_from_runs(edges_folder, noise_log):
     """Model parameters from the edge run and the noise run of one corner."""
-    record = read_record(edges_folder / "edges.txt", ["t_stop", "ui", "t_drive", "t_rise", "t_fall"])
+    record = read_record(edges_folder / "edges.txt", ["t_stop", "ui", "t_drive", "t_rise", "t_fall", "t_context"])
     table = read_table(edges_folder / "edges.dat", ["vj", "vl", "din", "gp", "gn"], t_stop=record["t_stop"])
     time, vj, vl = table["time"], table["vj"], table["vl"]
-    ui, t_rise, t_fall, t_stop = record["ui"], record["t_rise"], record["t_fall"], record["t_stop"]
+    ui, t_rise, t_fall, t_context = record["ui"], record["t_rise"], record["t_fall"], record["t_context"]
     noise = read_record(noise_log, ["gp_noise_v", "gn_noise_v", "gp_trip_v", "gn_trip_v"])
+    vdd = float(table["din"].max())
 
     # LEVELS AND BIAS
     # VL settled with the loop on and no data is read before DRV_EN rises.
@@ -222,18 +234,20 @@ def parameters_from_runs(edges_folder, noise_log):
     vl_code = 0.05 * VL_CODE
 
     # EDGES
-    rise_delay, rise_tau = edge_fit(time, vj, vl_static + zero_offset, one_level, t_rise + 15e-12)
-    fall_before = mean_between(time, vl, t_fall - 2e-9, t_fall - 0.2e-9)
-    fall_delay, fall_tau = edge_fit(time, vj, one_level, fall_before + zero_offset, t_fall + 15e-12)
+    # From the data after t_context, whose edges follow runs of one to three
+    # bits as in PRBS7; an edge after a long run comes later.
+    fits = context_edges(time, vj, table["din"], vl_static + zero_offset, one_level, t_context, vdd)
+    (rise_delay, rise_tau), (fall_delay, fall_tau) = fits[1], fits[-1]
 
     # VL RESPONSES
     # Each runs from its DIN edge until the next edge, against the level
-    # before it. The fall's slow return past the run's end is exponential.
+    # before it. The fall's slow return past its record is exponential.
+    fall_before = mean_between(time, vl, t_fall - 2e-9, t_fall - 0.2e-9)
     ages = np.arange(0, t_fall - t_rise, STEP)
     vl_rise = np.interp(t_rise + ages, time, vl) - vl_static
-    ages = np.arange(0, t_stop - t_fall, STEP)
+    ages = np.arange(0, t_context - t_fall, STEP)
     vl_fall = np.interp(t_fall + ages, time, vl) - fall_before
-    vl_tail_tau = tail_time_constant(time, vl, fall_before, t_stop - 6e-9, t_stop)
+    vl_tail_tau = tail_time_constant(time, vl, fall_before, t_context - 6e-9, t_context)
 
     # JITTER ESTIMATE
     # Noise on each gate at its mid-swing over that gate's slew there: GP sets
