@@ -67,7 +67,7 @@ module medring_seq_core (
 
   state_t     state, state_next;
   logic [2:0] count, count_next;
-  logic       enable_meta, enable_sync;
+  logic       enable_meta, enable_sync, enable_hold;
 
   // EN synchroniser
   always_ff @(posedge GCLK or negedge RST_N)
@@ -78,6 +78,16 @@ module medring_seq_core (
       enable_meta <= EN;
       enable_sync <= enable_meta;
     end
+
+  // Gate hold
+  // Stays high through the edges on which the synchroniser hands a caught EN
+  // pulse on (first stage falling as the second rises, second falling as
+  // BIAS_EN rises), so the OR into the clock gate cannot dip while CLK is high.
+  always_ff @(posedge GCLK or negedge RST_N)
+    if (!RST_N)
+      enable_hold <= 1'b0;
+    else
+      enable_hold <= EN | enable_meta | enable_sync;
 
   // Next state
   always_comb begin
@@ -161,8 +171,8 @@ module medring_seq_core (
   // Clock gate enable
   // BIAS_EN is the one flop that is high in every state but OFF, so it stands
   // for "state is not OFF" without a decode that could glitch. The synchroniser
-  // flops keep the clock running until a short EN pulse that they caught has
-  // been carried to BIAS and back to OFF.
-  assign GATE_EN = EN | enable_meta | enable_sync | BIAS_EN;
+  // flops and the hold keep the clock running until a short EN pulse that they
+  // caught has been carried to BIAS and back to OFF.
+  assign GATE_EN = EN | enable_meta | enable_sync | enable_hold | BIAS_EN;
 
 endmodule

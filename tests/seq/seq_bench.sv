@@ -38,7 +38,7 @@ module seq_bench;
   logic [4:0] outputs;
 
   logic       model_bias, model_loop, model_pre, model_drive, model_ready, model_gate;
-  logic       model_first, model_second;
+  logic       model_first, model_second, model_hold;
   phase_t     model_phase;
   int         model_cycles;
   logic [4:0] expected;
@@ -75,7 +75,8 @@ module seq_bench;
     .phase  (model_phase),
     .cycles (model_cycles),
     .first  (model_first),
-    .second (model_second)
+    .second (model_second),
+    .hold   (model_hold)
   );
 
   assign outputs     = {BIAS_EN, LOOP_EN, PRE_EN, DRV_EN, READY};

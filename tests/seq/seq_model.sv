@@ -27,7 +27,8 @@ module seq_model
   output phase_t phase,
   output int     cycles,      // edges spent in the phase so far
   output logic   first,       // synchroniser stages
-  output logic   second
+  output logic   second,
+  output logic   hold         // gate hold across the synchroniser's hand-overs
 );
 
   localparam int BIAS_LENGTH   = 5;
@@ -40,7 +41,7 @@ module seq_model
   // CLOCK GATE
   // The gate opens on EN itself, so EN rising while CLK is high gives an
   // edge at once that reaches the first synchroniser stage.
-  assign GATE_EN = EN | first | second | BIAS_EN;
+  assign GATE_EN = EN | first | second | hold | BIAS_EN;
   assign model_clock = CLK & GATE_EN;
 
   // STATE TABLE
@@ -48,6 +49,7 @@ module seq_model
     if (!RST_N) begin
       first   <= 1'b0;
       second  <= 1'b0;
+      hold    <= 1'b0;
       phase   <= PHASE_OFF;
       cycles  <= 0;
       BIAS_EN <= 1'b0;
@@ -109,6 +111,7 @@ module seq_model
 
       first   <= EN;
       second  <= first;
+      hold    <= EN | first | second;
       phase   <= next;
       cycles  <= count;
       BIAS_EN <= next != PHASE_OFF;
