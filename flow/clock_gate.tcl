@@ -40,11 +40,11 @@ set or_output [get_pins -of_objects [get_nets -of_objects [get_pins clock_gate/B
 set or_cell [get_cells -of_objects $or_output]
 foreach pin [get_pins -of_objects $or_cell -filter "direction == input"] {
   set flop [driving_flop $pin]
-  foreach {key pattern} {bias core.BIAS_EN* first core.enable_meta* second core.enable_sync*} {
+  foreach {key pattern} {bias core.BIAS_EN* hold core.enable_hold*} {
     if {[string match $pattern $flop]} { set input($key) [get_full_name $pin] }
   }
 }
-foreach key {bias first second} {
+foreach key {bias hold} {
   if {![info exists input($key)]} { error "no $key input on the clock gate's OR gate" }
 }
 set or_to [get_full_name $or_output]
@@ -58,15 +58,6 @@ set shut_late [expr {[get_property $bias_pin arrival_max_fall] + $late * $or_fal
 set next_edge [expr {$period + [get_property [get_pins clock_gate/A] arrival_min_rise]}]
 puts "gate_shut [format %.4f $shut_early] [format %.4f $shut_late]"
 puts "gate_close [format %.4f [expr {$next_edge - $shut_late}]]"
-
-# HANDOFF
-# A pulse caught on one edge only drops the first stage on the edge that
-# raises the second. The OR output dips if the fall acts before the rise.
-set first_pin [get_pins $input(first)]
-set second_pin [get_pins $input(second)]
-set dip [expr {[get_property $first_pin arrival_min_fall] + $early * [arc_delay $input(first) $or_to fall]}]
-set hold [expr {[get_property $second_pin arrival_max_rise] + $late * [arc_delay $input(second) $or_to rise]}]
-puts "gate_handoff [format %.4f [expr {$dip - $hold}]]"
 
 # LAST PULSE
 # The enable cuts the last gated pulse short when it falls while CLK is high.

@@ -71,7 +71,6 @@ setup=$(read_worst setup) || { echo "no setup slack in $work/sta_*.log" >&2; exi
 hold=$(read_worst hold) || { echo "no hold slack in $work/sta_*.log" >&2; exit 1; }
 gate_close=$(read_worst gate_close) || { echo "no gate_close in $work/sta_*.log" >&2; exit 1; }
 gate_pulse=$(read_worst gate_pulse) || { echo "no gate_pulse in $work/sta_*.log" >&2; exit 1; }
-gate_handoff=$(read_worst gate_handoff) || { echo "no gate_handoff in $work/sta_*.log" >&2; exit 1; }
 
 # ROUTE VIOLATIONS
 violations=$(python3 -c '
@@ -98,5 +97,4 @@ echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
 echo "clock_gate_close_ns = $gate_close"
 echo "last_pulse_slack_ns = $gate_pulse"
-echo "clock_gate_handoff_ns = $gate_handoff"
 grep -E '^gate_(failures|unknowns) = ' gate.log

@@ -80,9 +80,8 @@ module medring_seq_core (
     end
 
   // Gate hold
-  // Stays high through the edges on which the synchroniser hands a caught EN
-  // pulse on (first stage falling as the second rises, second falling as
-  // BIAS_EN rises), so the OR into the clock gate cannot dip while CLK is high.
+  // High on every edge after one that saw EN or either synchroniser stage high,
+  // so it covers both stages and stays high through their hand-overs.
   always_ff @(posedge GCLK or negedge RST_N)
     if (!RST_N)
       enable_hold <= 1'b0;
@@ -170,9 +169,12 @@ module medring_seq_core (
 
   // Clock gate enable
   // BIAS_EN is the one flop that is high in every state but OFF, so it stands
-  // for "state is not OFF" without a decode that could glitch. The synchroniser
-  // flops and the hold keep the clock running until a short EN pulse that they
-  // caught has been carried to BIAS and back to OFF.
-  assign GATE_EN = EN | enable_meta | enable_sync | enable_hold | BIAS_EN;
+  // for "state is not OFF" without a decode that could glitch. The hold keeps
+  // the clock running until a short EN pulse that the synchroniser caught has
+  // been carried to BIAS and back to OFF. The synchroniser stages themselves
+  // stay out of the OR: on the edge that hands a caught pulse from the first
+  // to the second, one falls as the other rises, and the routed netlist let the
+  // OR dip while CLK was high.
+  assign GATE_EN = EN | enable_hold | BIAS_EN;
 
 endmodule

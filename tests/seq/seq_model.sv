@@ -41,7 +41,7 @@ module seq_model
   // CLOCK GATE
   // The gate opens on EN itself, so EN rising while CLK is high gives an
   // edge at once that reaches the first synchroniser stage.
-  assign GATE_EN = EN | first | second | hold | BIAS_EN;
+  assign GATE_EN = EN | hold | BIAS_EN;
   assign model_clock = CLK & GATE_EN;
 
   // STATE TABLE
