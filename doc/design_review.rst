@@ -162,8 +162,11 @@ found five more cases. Each was worked through on the first cut as below.
      - The clock gate is also enabled while either synchroniser flop is high, so
        a captured request is always clocked through to BIAS and back to OFF.
      - The sequencer bench (seqbench, rows seq_bench and seq_reset) with EN pulses
-       of 1 to 10 ns at eight clock phases, in Verilator and Icarus. The test on
-       the gate-level netlist is not built yet and stands on the pending list.
+       of 1 to 10 ns at eight clock phases, in Verilator and Icarus, and the same
+       bench on the routed netlist in Icarus (row seq_gate_bench), which found
+       the enable dipping at the synchroniser's hand-over; the OR now takes a
+       hold flop in place of the two stages (doc/design_notes.md, Sequencer
+       flow).
 
 Review of the first landing
 ---------------------------
@@ -283,8 +286,8 @@ a row below is still missed, it stands on the pending list with its figures.
        ideal delays and an ideal VL; `make burst` needed an uninstalled package.
      - serious
      - Each .sch is its own source; the single-edge bench uses the real core;
-       CI installs matplotlib.
-     - The leaves in xschem/, benches/edge.sp, .ci/run.
+       `make burst` and `make test` install the Python packages they import.
+     - The leaves in xschem/, benches/edge.sp, the Makefile.
 
 Review of the second transmit scheme
 ------------------------------------
@@ -410,8 +413,16 @@ belongs to the next cut of the transmit path say so.
        CHARGE (READY and DRV_EN raised with EN low) each passed the sequencer
        bench.
      - serious
-     - SEQ_FIX
-     - SEQ_COVER
+     - A cycle model of the state table inside the bench, compared with every
+       output and the clock gate's enable 1 ns after every CLK edge; 240 EN
+       drops at eight phases over every state; EN to READY held to 74 to 78 ns,
+       the window that the state table gives; a watchdog on every wait; and a
+       count of unknown outputs at every edge after reset in Icarus. The bench
+       now counts 2547, 2445 and 392 failures for the three slips, where it
+       counted 0, 1 and 0 (LOOP_EN high during BIAS stands for the second,
+       since LOOP_EN is low during BIAS by design).
+     - Rows seq_bench and seq_reset, and the planted logic fault
+       seq_one_flop_sync, caught by seq_bench.
    * - RV-15
      - ss_cold, 2.5 Gb/s, code 4: the crossing search was flat over 0.3 V and
        picked 1.79 V, where the eye read 0.6525 UI. Where the mean rising and
@@ -456,8 +467,11 @@ belongs to the next cut of the transmit path say so.
      - ff_hot, code 15: the reverse kick pulls NC to 1.576 V while the clamp
        bias vbn sags through MCD's gate, and MHN sees 2.204 V.
      - serious
-     - CARRY_FIX
-     - CARRY_COVER
+     - A 20 x 20 um MIM from vbn to DVDD, the J return device MNJ halved so the
+       reverse kick spreads over about 150 ps, and the clamp MCD doubled
+       (carry clamp attempts 1 to 3, doc/design_notes.md). The PC clamp's bias
+       is cut in power-down and was left without a capacitor.
+     - Row edge_carry_stress at every corner, codes 0 and 15, FFE off and on.
    * - RV-20
      - ff_hot: MPK, the last PMOS of gatedrv_hi, MNJ and MNK reach 2.00 to
        2.04 V, and no row judged them.

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from medring import plot  # noqa: E402
-from medring.eye import measure_eye  # noqa: E402
+from medring.eye import count_bit_errors, measure_eye  # noqa: E402
 from medring.post import OUTPUT_STAGE, burst  # noqa: E402
 from medring.post import main as post_main  # noqa: E402
 from medring.stress import (Device, edge_onsets, junction_min,  # noqa: E402
@@ -123,6 +123,24 @@ def test_crossing_near_a_level_is_refused():
     bits = prbs7(140)
     with pytest.raises(MeasurementError, match="within 10% of a level"):
         synthetic_eye(100e-12, 100e-12, edge_shift(bits, rising=90e-12), bits=bits)
+
+
+def test_bits_are_counted_where_the_eye_is_refused():
+    # Rising edges 90 ps late put the crossing at 5% of the swing, but every
+    # bit still lies on its side of mid-swing at the centre; a lone one that
+    # stops at 15% does not.
+    bits = prbs7(140)
+    time, value = nrz(bits, UI, 1e-9, LOW, HIGH, 100e-12, 100e-12, edge_shift(bits, rising=90e-12))
+    source_time, source = nrz(bits, UI, 1e-9 - 150e-12, 0, 1.8, 30e-12, 30e-12)
+    grid = np.union1d(time, source_time)
+    errors, lag, swing = count_bit_errors(grid, np.interp(grid, time, value), np.interp(grid, source_time, source),
+                                          1.5e-9, 127, UI)
+    assert (errors, swing) == (0, pytest.approx(HIGH - LOW, rel=0.01))
+    _, time, value = lone_bit(bits, 0.15)
+    grid = np.union1d(time, source_time)
+    errors, _, _ = count_bit_errors(grid, np.interp(grid, time, value), np.interp(grid, source_time, source),
+                                    1.5e-9, 127, UI)
+    assert errors == 1
 
 
 def test_record_with_rising_edges_only_is_refused():

@@ -145,16 +145,25 @@ def mean_crossing(traces, sent):
     return level, (index + fraction) / POINTS_PER_UI, int(rising.sum()), int(falling.sum())
 
 
-def measure_eye(time, value, source, t_start, n_ui, ui):
-    """Eye of the bits whose whole UI lies between t_start and t_start + n_ui UIs.
+@dataclass
+class Located:
+    """Bits of a record aligned with the bits sent, about the mean-trace crossing."""
+    centre: float  # phase of the bit centres after t_start
+    centres: np.ndarray
+    sent: np.ndarray
+    lag: int
+    traces: np.ndarray
+    crossing: float
+    rising: int
+    falling: int
+
+
+def locate(time, value, source, t_start, n_ui, ui):
+    """Bit centres half a UI from where the mean rising and falling traces meet, and the bits sent there.
 
     Each bit is judged by the bit that was sent, found at the lag of fewest
-    errors against the source. The crossing is where the mean rising and mean
-    falling traces meet, and the eye centre lies half a UI from it. The one and
-    zero levels are the means over the central LEVEL_SHARE of the UI. The width
-    is the longest run of phase in which every sent one lies above the crossing
-    plus BAND x swing and every sent zero below the crossing less it, so a
-    wrong bit closes the eye.
+    errors against the source. The first centre, only to find that lag, is the
+    phase farthest from mid-level on average.
     """
     t_end = t_start + n_ui * ui
     if t_start < time[0] or t_end > time[-1]:
@@ -164,9 +173,6 @@ def measure_eye(time, value, source, t_start, n_ui, ui):
     low, high = np.percentile(traces, [2, 98])
     if high - low <= 0:
         raise MeasurementError("the waveform does not move")
-
-    # FIRST CENTRE
-    # The phase farthest from mid-level on average, only to find the lag.
     threshold = 0.5 * (low + high)
     phase = float(np.argmax(np.abs(traces - threshold).mean(axis=0))) * ui / POINTS_PER_UI
     step = ui / POINTS_PER_UI
@@ -177,48 +183,81 @@ def measure_eye(time, value, source, t_start, n_ui, ui):
         centres = t_start + centre + np.arange(n_ui) * ui
         centres = centres[(centres - ui / 2 >= t_start) & (centres + ui / 2 <= t_end)]
         decisions = (np.interp(centres, time, value) > threshold).astype(int)
-        errors, lag, sent = lock(decisions, centres, time, source, ui)
+        _, lag, sent = lock(decisions, centres, time, source, ui)
         traces = bit_traces(time, value, centres, ui)
         level, position, rising, falling = mean_crossing(traces, sent)
         shift = position * ui - ui / 2
         if abs(shift) < step and previous is not None and abs(level - previous) < 1e-4 * (high - low):
-            break
+            return Located(float(centre), centres, sent, lag, traces, float(level), rising, falling)
         previous = threshold = level
         phase = centre + shift
-    else:
-        raise MeasurementError("the eye centre does not settle")
+    raise MeasurementError("the eye centre does not settle")
 
-    # LEVELS AND WIDTH
+
+def levels(located):
+    """Mean one and zero levels over the central LEVEL_SHARE of the UI, by the bits sent."""
     offsets = np.arange(POINTS_PER_UI + 1) - POINTS_PER_UI // 2
     central = np.abs(offsets) <= LEVEL_SHARE * POINTS_PER_UI / 2
-    ones, zeros = traces[sent == 1], traces[sent == 0]
+    ones, zeros = located.traces[located.sent == 1], located.traces[located.sent == 0]
     if ones.size == 0 or zeros.size == 0:
         raise MeasurementError("no ones or no zeros were sent")
-    one_level, zero_level = ones[:, central].mean(), zeros[:, central].mean()
-    swing = one_level - zero_level
-    if swing <= 0:
+    one_level, zero_level = float(ones[:, central].mean()), float(zeros[:, central].mean())
+    if one_level <= zero_level:
         raise MeasurementError("the sent ones do not lie above the sent zeros")
+    return one_level, zero_level
+
+
+def decide(located, one_level, zero_level):
+    """Decisions at the bit centres, sliced midway between the levels as an AC-coupled receiver slices at
+    the signal's mean, and the count of those that differ from the bits sent."""
+    middle = POINTS_PER_UI // 2
+    decisions = (located.traces[:, middle] > 0.5 * (one_level + zero_level)).astype(int)
+    return decisions, int(np.count_nonzero(decisions != located.sent))
+
+
+def count_bit_errors(time, value, source, t_start, n_ui, ui):
+    """Bit errors and lag of a record, for records whose eye is not judged (its crossing may lie near a level)."""
+    located = locate(time, value, source, t_start, n_ui, ui)
+    one_level, zero_level = levels(located)
+    _, errors = decide(located, one_level, zero_level)
+    return errors, located.lag, one_level - zero_level
+
+
+def measure_eye(time, value, source, t_start, n_ui, ui):
+    """Eye of the bits whose whole UI lies between t_start and t_start + n_ui UIs.
+
+    The crossing is where the mean rising and mean falling traces meet, and
+    the eye centre lies half a UI from it (locate). The width is the longest
+    run of phase in which every sent one lies above the crossing plus BAND x
+    swing and every sent zero below the crossing less it, so a wrong bit closes
+    the eye. A crossing within RAIL_SHARE of the swing of a level is refused.
+    """
+    located = locate(time, value, source, t_start, n_ui, ui)
+    one_level, zero_level = levels(located)
+    level, swing = located.crossing, one_level - zero_level
     if min(level - zero_level, one_level - level) < RAIL_SHARE * swing:
         raise MeasurementError(
             f"the crossing at {100 * (level - zero_level) / swing:.3g}% of the swing is within "
             f"{100 * RAIL_SHARE:.3g}% of a level")
+    ones, zeros = located.traces[located.sent == 1], located.traces[located.sent == 0]
     clean = (ones > level + BAND * swing).all(axis=0) & (zeros < level - BAND * swing).all(axis=0)
     _, length = longest_run(clean)
+    decisions, errors = decide(located, one_level, zero_level)
 
     middle = POINTS_PER_UI // 2
     return Eye(
-        crossing_level=float(level),
-        crossing_phase=float(np.mod(centre - ui / 2, ui)),
-        centre_phase=float(centre),
+        crossing_level=level,
+        crossing_phase=float(np.mod(located.centre - ui / 2, ui)),
+        centre_phase=located.centre,
         width_ui=length / POINTS_PER_UI,
-        one_level=float(one_level),
-        zero_level=float(zero_level),
+        one_level=one_level,
+        zero_level=zero_level,
         height=float(ones[:, middle].min() - zeros[:, middle].max()),
         errors=errors,
-        lag=lag,
-        rising=rising,
-        falling=falling,
+        lag=located.lag,
+        rising=located.rising,
+        falling=located.falling,
         decisions=decisions,
-        sent=sent,
-        decision_times=centres,
+        sent=located.sent,
+        decision_times=located.centres,
     )

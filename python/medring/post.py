@@ -12,7 +12,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from medring.eye import crossings, measure_eye  # noqa: E402
+from medring.eye import count_bit_errors, crossings, measure_eye  # noqa: E402
 from medring.stress import (EDGE_SHARE, Device, Junction, device_nets, driven_time,  # noqa: E402
                             edge_onsets, held_level_onset, junction_min, masked_share_limit,
                             masked_time, pad_margin, settled_mask, worst_forward, worst_junction,
@@ -49,6 +49,22 @@ def prbs(folder):
     print_figure("crossing_pct", 100 * (eye.crossing_level - eye.zero_level) / eye.swing)
     print_figure("prbs_bit_errors", eye.errors)
     print_figure("latency_ui", eye.lag)
+
+
+def prbs_ffe(folder):
+    """Bit errors of a PRBS7 run with the tap on, whose eye no row judges.
+
+    The de-emphasis can put the crossing near a level (90% of the swing at
+    ff_hot, code 15), where measure_eye refuses the width, so only the bits are
+    counted here.
+    """
+    meta = read_record(folder / "meta.txt", ["t_stop", "ui", "t_start", "n_ui"])
+    table = read_table(folder / "wave.dat", ["vj", "din"], t_stop=meta["t_stop"])
+    errors, lag, swing = count_bit_errors(table["time"], table["vj"], table["din"], meta["t_start"],
+                                          int(meta["n_ui"]), meta["ui"])
+    print_figure("swing_vpp", swing)
+    print_figure("prbs_bit_errors", errors)
+    print_figure("latency_ui", lag)
 
 
 def burst(folder, devices=OUTPUT_STAGE):
@@ -463,7 +479,7 @@ def edge(folder):
                 "predriver stress settled worst")
 
 
-BENCHES = {"prbs": prbs, "burst": burst, "burst_at_ready": burst_at_ready,
+BENCHES = {"prbs": prbs, "prbs_ffe": prbs_ffe, "burst": burst, "burst_at_ready": burst_at_ready,
            "burst_second": burst_second, "burst_wake": burst_wake, "static": static, "edge": edge}
 
 

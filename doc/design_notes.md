@@ -258,49 +258,6 @@ M2 needs about 1.1 V from source to gate at the edge current, and PC is
 lifted from 0.85 V towards 1.2 V through M2's own gate-source capacitance as
 YP rises, while the pad has not yet moved.
 
-## Open design problems
-
-The rows on the pending list that are still missed, and two that hold with
-little margin, with the circuit behind
-them, as the CI run of commit 0bc935a read them with the output stage, the tap
-and the precharge extracted and the stack widened (the CI run of commit
-b001f29, schematic only, in parentheses), and what the recorded runs outside CI found. Attempt 3 is the second cut of the transmit
-path.
-
-- The pad leaves its rails by up to 52 mV (54 mV) at code 0 (ss_cold) and by 4
-  to 6 mV at code 15, through the kick and gate feed-through while the
-  hand-over is in progress, and the junction is forward-biased by up to 45 mV
-  (46 mV) at code 0. The
-  excursion depends on the hand-over: with GP leading GN by less (a larger
-  first stage in gatedrv_hi) it grew to 50 mV at tt and 98 mV at ss_cold.
-- The settled stress reads up to 2.03 V (2.09 V) on the burst bench (ff_hot,
-  code 0) and 2.02 V (2.09 V) on the single-edge bench (tt, code 0) against
-  1.98 V. It is M2 at the
-  start of a rising edge: YP rises about 2 V above the pad before the pad
-  moves, because M2 needs about 1.1 V from source to gate at the edge current
-  while PC is lifted back towards 1.2 V through M2's gate capacitance. The
-  peak holds under 2.1 V at the locked corners, at sf and in every mismatch
-  sample at tt, but not at ss with low res and cap (2.14 V; doc/corners.md),
-  and on the narrower stack of commit 4ec1d95 not with the kick moved 40 ps
-  either way (doc/edge_records.md).
-- At ss_cold, code 15, a drain or well junction on YP, XN or the pad was
-  forward-biased by up to 0.51 V on the schematic about 2.8 ns after DRV_EN
-  rises, before the first data edge: M2's drain, with the pad above YP, its
-  n-well, because YP is landed while the slow pad is still high. With the
-  wider stack the row holds at 0.384 V, 16 mV inside its limit.
-- The devices on NC see up to 2.20 V (2.26 V) at ff_hot when the reverse kick
-  meets NC above DVDD, and 2.13 V at sf.
-- The eye at ss_cold was 0.63 UI against 0.65 UI and holds at 0.6525 UI with
-  the wider stack, with no margin: the rising edges spread with
-  the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
-  is closed. The eye measurement's choice of crossing level can jump with
-  duty-cycle distortion, so a part of a change in eye width may be the
-  measurement.
-- GP against GN holds 20 ps at every corner (15.5 ps at worst) but not under
-  mismatch: 2 of 60 samples at tt exceed it (sigma 3 ps).
-- The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
-  level by at most 31 mV anywhere (doc/edge_records.md).
-
 ## Sequencer flow
 
 - **No violation count was read on the first flow run.** The parser took the last
@@ -309,12 +266,27 @@ path.
   5_2_route.json.
 - **Slacks came out in seconds.** `sta::worst_slack_cmd` returns SI units. The
   script uses `worst_slack -max` and `-min`, which give nanoseconds.
-- **The clock gate's enable is not timed.** OpenSTA treats the path from the gated
-  flops back into the and2's enable as a loop and cuts it at the OR gate in front
-  of the enable pin, so neither the flow nor the script checks it. From the
-  unconstrained arrivals at the fast corner, BIAS_EN falls about 0.5 ns after the
-  edge that moves the state to OFF, which can leave a last gated pulse of about
-  0.7 ns. This estimate is not checked by a timer and stands on the pending list.
+- **The clock gate's enable was not timed.** OpenSTA treats the path from the
+  gated flops back into the and2's enable as a loop and cuts it at the OR gate
+  in front of the enable pin. flow/clock_gate.tcl now times that path by hand
+  around the cut, with the OR gate's arcs from report_dcalc and the 5% derate.
+  At the fast corner BIAS_EN shuts the gate 0.70 to 0.77 ns after the edge
+  that moves the state to OFF, which cuts the last gated pulse to 0.73 ns
+  against 0.14 ns required. At the slow corner the enable falls after CLK has
+  fallen, so the last pulse is whole, and the gate is shut 1.37 ns before the
+  next rising edge (rows seq_last_pulse and seq_gate_close).
+- **The gated clock glitched on the routed netlist.** An EN pulse caught on one
+  edge only drops the first synchroniser stage on the same edge that raises
+  the second, and with a placement buffer on the second stage the OR in front
+  of the clock gate dipped for up to 0.09 ns at the fast corner while CLK was
+  high. The flops took a second edge and BIAS came a cycle early in 31 of 64
+  short pulses on the gate-level simulation, which the RTL simulation hides.
+  A latch-based clock gate would cost about 4 uA in power-down at ff_hot
+  (0.031 pJ a cycle on its clock pin by the kit's Liberty, at 250 MHz) against
+  6.3 uA of a 10 uA budget. A hold flop, set on every edge that sees EN or
+  either stage high, now takes the two stages' place in the OR, which is left
+  with EN, the hold and BIAS_EN. No two of them move in opposite directions on
+  an edge while the gate must stay open.
 - VL leaves its band right after READY at code 0 (tt and ff_hot), so the wake
   row is refused there. In power-down the keepers park the pad at DVDD, and when
   DRV_EN rises together with READY, M4 dumps the pad and mid-node charge (about
@@ -437,3 +409,151 @@ stack's on copies of commit ec491d8 with the sizes named.
   the chain, MPD and MPM included, runs at a current density that leaves too
   little headroom from YP to DVDD for 13.5 mA, so the tap needs a new current
   plan, and wider switches would load YP and XN. None was taken.
+
+## Carry clamp on NC
+
+Single-edge bench at tt, ss_cold and ff_hot on copies of commit ade620d,
+drawn blocks extracted, with the burst and pd benches on the attempt that was
+taken.
+
+- **The reverse kick pulled NC 0.35 V below DVDD.** At ff_hot, code 15, on the
+  rising pad edge after the last lone one, J fell from 2.00 to 0.33 V in
+  100 ps (MNJ at 14.5 mA) and CN drew 0.76 pC out of NC. The clamp MCD gave
+  back only 0.03 pC, because its gate bias vbn has no capacitance of its own
+  and sagged from 2.52 to 2.34 V through MCD's gate. The hold MHN gave back
+  0.16 pC. NC reached 1.576 V, and MHN saw 2.204 V from gate to drain (tt
+  2.110 V), against 2.1 V. Worst carry-device stress per corner (tt, ss_cold,
+  ff_hot) for each attempt:
+  - Carry clamp attempt 1, a 20 x 20 um MIM (0.8 pF) from vbn to DVDD:
+    2.046, 1.950, 2.157 V.
+  - Attempt 2, that with MNJ from 34 to 17 um, so that the reverse kick is
+    spread over about 150 ps: 2.044, 1.928, 2.111 V. MCD, its gate now held,
+    still gave 1.7 mA against MHN's 3.3 mA at NC's lowest point, since its
+    overdrive is only NC's dip below DVDD.
+  - Attempt 3, that with MCD from 64 to 128 um: 2.046, 1.928, 2.079 V. Taken.
+- With attempt 3 the edge peak stress rose to 2.029 V (tt) and 2.027 V
+  (ss_cold, from 2.014 V), the settled stress stayed at 2.025 V (ff_hot), and
+  the pad range and junction at ss_cold improved from -42 to -31 mV and from
+  -36 to -31 mV. The skew fell from 15.5 to 14.1 ps. The burst bench read a
+  peak of 2.044 V (ss_cold, code 0, from 2.028 V), a settled 2.029 V (from
+  2.033 V), a pad range of -54 mV (from -52 mV) and a wake of 77.6 ns, and the
+  pd bench 6.33 uA at ff_hot.
+- vbn charges through MB2N's 2 uA, so after the supply comes up it needs
+  about 1 us to settle. It is not cut in power-down, and every bench starts
+  from an operating point, so no bench sees this. The PC clamp's bias vb was
+  left without a capacitor: it is cut in power-down and recharged through MB1
+  at microamperes, and a 10 x 10 um MIM left it at 0.25 V at the first edge at
+  ss_cold.
+
+## Eye measurement
+
+- **The eye's crossing level had no single answer.** The crossing was the
+  level at which rising and falling crossings gathered most tightly in phase,
+  and on real runs that spread is flat over some tenths of a volt. At ss_cold,
+  code 4, it picked 1.79 V and read 0.6525 UI. The crossing is now where the
+  mean rising and mean falling traces meet, each transition classified by the
+  bit that was sent, and the width counts only the phase in which every sent
+  one and every sent zero clears the band. The same prbs runs of this tree
+  (schematic, drawn blocks extracted) read 0.690, 0.640 and 0.685 UI at tt,
+  ss_cold and ff_hot, with the crossing at 67, 58 and 75% of the swing. Moving
+  the window by 0.37 and 0.81 UI left each figure unchanged, and taking it
+  from the first period of the run (60 UI earlier, 127 or 180 UI long) moved
+  the width by at most 0.005 UI and the crossing by at most 16 mV.
+- The mean traces show the rising edges crossing mid-swing 15.6 ps ahead of
+  the falling ones at ss_cold, 29.7 ps at tt and 41.9 ps at ff_hot, which is
+  why the crossing sits above mid-swing. An earlier note said that the rising
+  edges arrive later at ss_cold; that reading came from the old crossing.
+- **Bits are sliced midway between the levels.** With the tap at full weight
+  at ff_hot, code 15, the falling edges come about 70 ps after the rising
+  ones and the mean traces meet at 90% of the swing, where the eye width is
+  refused. The bits are now decided at the eye centre midway between the one
+  and zero levels, as an AC-coupled receiver slices at the signal's mean, and
+  the prbs_ffe bench counts its bit errors without judging the eye.
+- At 4 Gb/s the eye now reads closed where it has bit errors: 0 UI with 4
+  errors at tt and 0 UI with 14 errors at ss_cold, and 0.4325 UI with none at
+  ff_hot (prbs runs of commit 87b5d03).
+
+## Pre-driver stress
+
+- **Every high-domain device is now judged on the single-edge bench, and the
+  static power-down shifter overstresses.** pdshift's cascodes and
+  cross-coupled PMOS see 2.49 to 2.66 V (ss_cold to ff_hot) while it switches
+  just after DRV_EN rises, and its off side drifts to 2.2 to 2.5 V over the
+  run with no current through it. The shifter needs a clamp on its
+  intermediate nodes; it is not built yet. Without pdshift, ff_hot still
+  misses the settled limit: MNJ reads 2.007 V and MNK 2.001 V before their
+  edges' onsets, because J undershoots 0 V and K overshoots VDDH through the
+  drivers' gate-drain capacitance, ahead of the pad. tt and ss_cold stay below
+  1.93 V without pdshift.
+
+## Model, first cut
+
+The Python model (python/medring/model.py) builds the junction voltage from
+exponential rising and falling edges, VL ripple and offset, and jitter, and
+its bench sets every parameter from block runs at the corner: an edge run of
+the core at code 4 (isolated edges for VL's response, then 16 bits of data for
+the edges), a .noise run of the two gate drivers, and one transistor PRBS7
+run to compare.
+
+- **Edges fitted on isolated edges were too late on the rise.** After 20 ns
+  at one level the rising edge came 45 ps after the falling one at ss_cold,
+  while in PRBS7 data the rising edges lead. The delays and time constants
+  now come from the 16 bits of data, whose runs are one to three bits long.
+- **VL's response to one edge, summed, sent VL's mean far off.** The isolated
+  falling edge lifts VL by 59 mV and the loop then undershoots by 46 mV for
+  about 20 ns, so the sum over a PRBS7 stream drifted. The transistor runs
+  keep VL's mean within 2 mV of its static level, so the model takes its
+  ripple about its mean. The model's VL still spans more than the
+  transistors' zero level (45 to 285 mV against 156 to 269 mV at tt), because
+  the isolated edge's large-signal response is not the loop's response in a
+  data stream.
+- **Jitter from the DC trip point was far too large.** Integrated from 10 MHz,
+  the gate drivers' noise at their trip point reached 0.15 to 0.40 V, because
+  a .noise run applies the chain's full DC gain. The estimate now integrates
+  from 1.25 GHz, the data's Nyquist frequency, and gives 0.5 to 3.0 ps rms.
+  It is an estimate, and says so wherever it is printed.
+- The model's eye is wider than the transistors' (0.79 to 0.85 UI against
+  0.64 to 0.69 UI), because its edges do not spread with the pattern.
+
+## Open design problems
+
+The rows on the pending list that are still missed, and two that hold with
+little margin, with the circuit behind
+them, as the CI run of commit 0bc935a read them with the output stage, the tap
+and the precharge extracted and the stack widened (the CI run of commit
+b001f29, schematic only, in parentheses), and what the recorded runs outside CI found. Attempt 3 is the second cut of the transmit
+path.
+
+- The pad leaves its rails by up to 52 mV (54 mV) at code 0 (ss_cold) and by 4
+  to 6 mV at code 15, through the kick and gate feed-through while the
+  hand-over is in progress, and the junction is forward-biased by up to 45 mV
+  (46 mV) at code 0. The
+  excursion depends on the hand-over: with GP leading GN by less (a larger
+  first stage in gatedrv_hi) it grew to 50 mV at tt and 98 mV at ss_cold.
+- The settled stress reads up to 2.03 V (2.09 V) on the burst bench (ff_hot,
+  code 0) and 2.02 V (2.09 V) on the single-edge bench (tt, code 0) against
+  1.98 V. It is M2 at the
+  start of a rising edge: YP rises about 2 V above the pad before the pad
+  moves, because M2 needs about 1.1 V from source to gate at the edge current
+  while PC is lifted back towards 1.2 V through M2's gate capacitance. The
+  peak holds under 2.1 V at the locked corners, at sf and in every mismatch
+  sample at tt, but not at ss with low res and cap (2.14 V; doc/corners.md),
+  and on the narrower stack of commit 4ec1d95 not with the kick moved 40 ps
+  either way (doc/edge_records.md).
+- At ss_cold, code 15, a drain or well junction on YP, XN or the pad was
+  forward-biased by up to 0.51 V on the schematic about 2.8 ns after DRV_EN
+  rises, before the first data edge: M2's drain, with the pad above YP, its
+  n-well, because YP is landed while the slow pad is still high. With the
+  wider stack the row holds at 0.384 V, 16 mV inside its limit.
+- The devices on NC see up to 2.20 V (2.26 V) at ff_hot when the reverse kick
+  meets NC above DVDD, and 2.13 V at sf.
+- The eye at ss_cold was 0.63 UI against 0.65 UI and holds at 0.6525 UI with
+  the wider stack, with no margin: the rising edges spread with
+  the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
+  is closed. The eye measurement's choice of crossing level can jump with
+  duty-cycle distortion, so a part of a change in eye width may be the
+  measurement.
+- GP against GN holds 20 ps at every corner (15.5 ps at worst) but not under
+  mismatch: 2 of 60 samples at tt exceed it (sigma 3 ps).
+- The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
+  level by at most 31 mV anywhere (doc/edge_records.md).

@@ -66,8 +66,13 @@ Each carry is a fixed charge, not a timed pulse:
   above DVDD or NC below it. A one-way clamp holds each gate at DVDD from that
   side: a PMOS from PC to DVDD whose gate sits one threshold below DVDD, and an
   NMOS from DVDD to NC whose gate sits one threshold above DVDD, each biased by
-  a diode replica at a few microamperes; the bias of the PC clamp is cut in power-down by PDD. The kick inverter's return device is
-  weaker, so the reverse kick is spread over the opposite edge.
+  a diode replica at a few microamperes; the bias of the PC clamp is cut in
+  power-down by PDD. The kick inverter's return device is weaker, so the
+  reverse kick is spread over the opposite edge. On the NC side the return
+  device MNJ is a twenty-third of MPJ, which spreads the kick over about
+  150 ps, the clamp bias vbn is held by 0.8 pF of MIM to DVDD so that it does
+  not sag through the clamp's gate, and the clamp MCD is 128 um wide, since
+  its overdrive is only NC's dip below DVDD.
 - CFP (GPB to YP) and CFN (GNB to XN) cancel the feed-through of the main gates
   and of the kicks into the mid-nodes, and through them into the pad.
 
