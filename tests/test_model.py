@@ -220,3 +220,9 @@ def test_missing_or_garbled_parameters_are_refused(tmp_path, damage, message):
 def test_eye_command_refuses_a_missing_folder(tmp_path, capsys):
     assert model.main(["model.py", "eye", str(tmp_path / "absent")]) == 1
     assert "measurement failed" in capsys.readouterr().out
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert model.main(["model.py", "bench"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().out

@@ -17,7 +17,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from medring.eye import crossings, measure_eye  # noqa: E402
-from medring.waveform import MeasurementError, read_record, read_table  # noqa: E402
+from medring.waveform import MeasurementError, print_figure, read_record, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 STEP = 2e-12  # time step of the model's waveforms
@@ -108,15 +108,29 @@ def response_at(response, tail_tau, age):
     return np.where(age < 0, 0.0, value)
 
 
+def convolve(train, response):
+    """train convolved with response, both on the STEP grid, cut to the train's length."""
+    size = 1 << int(np.ceil(np.log2(train.size + response.size)))
+    product = np.fft.rfft(train, size) * np.fft.rfft(response, size)
+    return np.fft.irfft(product, size)[:train.size]
+
+
 def junction(bits, parameters, rng=None):
-    """The model's junction voltage, VL and DIN for a bit sequence whose first bit starts at 0 s."""
+    """The model's junction voltage, VL and DIN for a bit sequence whose first bit starts at 0 s.
+
+    Each edge's exponential is evaluated over 30 time constants, after which
+    it counts as complete; VL's responses are convolved with the edge trains.
+    """
     ui = parameters.ui
     count = len(bits)
     time = np.arange(0, count * ui, STEP)
+    size = time.size
     bits = np.asarray(bits, dtype=int)
-    state = np.full(time.size, float(bits[0]))
-    vl = np.full(time.size, parameters.vl_code + parameters.bias_error)
-    din = np.full(time.size, 1.8 * bits[0])
+    state = np.full(size, float(bits[0]))
+    steps = np.zeros(size + 1)
+    trains = {True: np.zeros(size), False: np.zeros(size)}
+    din = np.full(size, float(bits[0]))
+    din_steps = np.zeros(size + 1)
 
     for k in range(1, count):
         change = bits[k] - bits[k - 1]
@@ -128,14 +142,28 @@ def junction(bits, parameters, rng=None):
                              else (parameters.fall_delay, parameters.fall_tau, parameters.jitter_fall))
         jitter = rng.normal(0, sigma) if rng is not None and sigma > 0 else 0.0
         start = edge_time + delay - tau * np.log(2) + jitter
-        age = time - start
-        state += change * np.where(age > 0, 1 - np.exp(-np.clip(age, 0, None) / tau), 0.0)
-        response = parameters.vl_rise if rising else parameters.vl_fall
-        vl += response_at(response, parameters.vl_tail_tau, time - edge_time)
-        din += 1.8 * change * np.clip((time - edge_time + 15e-12) / 30e-12, 0, 1)
+        first = min(max(int(np.ceil(start / STEP)), 0), size)
+        last = min(first + int(30 * tau / STEP) + 1, size)
+        state[first:last] += change * (1 - np.exp(-(time[first:last] - start) / tau))
+        steps[last] += change
+        index = int(round(edge_time / STEP))
+        if index < size:
+            trains[rising][index] += 1
+        low = min(max(int(np.ceil((edge_time - 15e-12) / STEP)), 0), size)
+        high = min(max(int(np.ceil((edge_time + 15e-12) / STEP)), 0), size)
+        din[low:high] += change * (time[low:high] - edge_time + 15e-12) / 30e-12
+        din_steps[high] += change
 
+    state += np.cumsum(steps)[:size]
+    din = 1.8 * (din + np.cumsum(din_steps)[:size])
+
+    # VL RIPPLE
     # The loop's integral action holds VL's mean at its static level, so the
     # ripple is taken about its mean over the record.
+    ages = np.arange(0, min(size, parameters.vl_rise.size + parameters.vl_fall.size
+                            + int(10 * parameters.vl_tail_tau / STEP))) * STEP
+    vl = (convolve(trains[True], response_at(parameters.vl_rise, parameters.vl_tail_tau, ages))
+          + convolve(trains[False], response_at(parameters.vl_fall, parameters.vl_tail_tau, ages)))
     vl += parameters.vl_code + parameters.bias_error - vl.mean()
     zero = vl + parameters.zero_offset
     return time, zero + (parameters.one_level - zero) * state, vl, din
@@ -284,10 +312,6 @@ def run_deck(template, folder, header, netlist):
     return text
 
 
-def print_figure(name, value, digits=5):
-    print(f"{name} = {value:.{digits}g}")
-
-
 def print_parameters(parameters):
     print_figure("one_level_v", parameters.one_level)
     print_figure("zero_offset_mv", parameters.zero_offset * 1e3)
@@ -305,6 +329,9 @@ def print_parameters(parameters):
 
 def bench():
     """Block runs at the corner, the model's PRBS7 eye, and the transistor PRBS7 eye of the core."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 

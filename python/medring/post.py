@@ -18,7 +18,7 @@ from medring.stress import (EDGE_SHARE, Device, Junction, device_nets, driven_ti
                             masked_time, pad_margin, settled_mask, worst_forward, worst_junction,
                             worst_pad, worst_stress)
 from medring.wake import first_crossing, first_data_edge, wake_time  # noqa: E402
-from medring.waveform import MeasurementError, read_columns, read_record, read_table  # noqa: E402
+from medring.waveform import MeasurementError, print_figure, read_columns, read_record, read_table  # noqa: E402
 
 # OUTPUT-STAGE DEVICES
 # Nets as the burst deck names its columns in wave.dat. A device whose nets
@@ -31,10 +31,6 @@ OUTPUT_STAGE = (
     Device("MKP", gate="gp", source="dvdd", drain="yp"),
     Device("MKN", gate="gn", source="dvdd", drain="xn"),
 )
-
-
-def print_figure(name, value, digits=5):
-    print(f"{name} = {value:.{digits}g}")
 
 
 def prbs(folder):

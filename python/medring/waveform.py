@@ -111,6 +111,10 @@ def figures_of(lines):
     return figures
 
 
+def print_figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
 def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
