@@ -127,8 +127,10 @@ found five more cases. Each was worked through on the first cut as below.
        DRV_EN falls has let the last edge complete. In the precharge block DIN
        enters only a NAND gated by DRV_EN.
      - Row pd_current on the pd bench, which runs with DIN and DPOST toggling at
-       2.5 Gb/s and CLK running: 6.33 uA at ff_hot against 10 uA, schematic, in the
-       CI run of commit b001f29, after the kick inverters' PMOS became
+       2.5 Gb/s and CLK running: 6.33 uA at ff_hot against 10 uA in `make
+       signoff` on commit d232c2d with the drawn blocks extracted, the same
+       figure as in the CI runs of commits b001f29 (schematic only) and 0bc935a
+       (drawn blocks extracted), after the kick inverters' PMOS became
        high-threshold devices (13.1 uA in the CI run of commit 5025b06).
    * - R2-3
      - EQN = 15, code 15, DIN = DPOST = 0 during wake-up: the N-leg twins sink

@@ -26,43 +26,60 @@ and its known limits are in doc/transmit_scheme.md.
 
 ## Results
 
-Every figure below comes from ngspice through `signoff run`, in the CI run
-named under the tables. The output stage, the FFE tap and the precharge are
-drawn (layout/, doc/layout.md) and simulated from their extracted layouts
+Every figure below comes from ngspice through `signoff run`, in the run named
+under the tables. The output stage, the FFE tap and the precharge are drawn
+(layout/, doc/layout.md) and simulated from their extracted layouts
 (capacitance only, each device's fingers merged); every other block is
 simulated from its schematic (xschem leaves with junction areas, hand-written
 SPICE above them with estimated wire loads between blocks). signoff prints
-such mixed rows as "on the schematic". The Python model is not built yet.
+such mixed rows as "on the schematic". The model row compares the Python
+model with one transistor run of the same core.
 
 | Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
 |---|---|---|---|---|
-| Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.19 Vpp (tt 3.38) | ss_cold | met |
-| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.6525 UI (tt 0.665) | ss_cold | met |
+| Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.18 Vpp (tt 3.38) | ss_cold | met |
+| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.6375 UI (tt 0.695, ff_hot 0.69) | ss_cold | missed |
+| Bit errors, PRBS7 at 2.5 Gb/s, FFE off | 0 | 0 | every corner | met |
 | Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
 | Bit errors, PRBS7 with EQP = EQN = 15, codes 0 and 15 | 0 | 0 | every corner | met |
-| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.7 ns | ss_cold, code 15 | met |
-| Peak device stress, burst | <= 2.1 V | 2.033 V (tt 2.024) | ff_hot, code 0 | met |
-| Settled device stress, burst | <= 1.98 V | 2.033 V (tt 2.009) | ff_hot, code 0 | missed |
-| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.025 V | tt, code 0 | peak met, settled missed |
-| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.205 V | ff_hot, code 15 | missed |
-| Pad within 0 V and VDDH | >= 0 V | -0.052 V (tt -0.017) | ss_cold, code 0 | missed |
-| Junction reverse bias | >= 0 V | -0.045 V (tt -0.013) | ss_cold, code 0 | missed |
-| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.384 V | ss_cold, code 15 | met |
-| GP against GN at their midpoints | <= 20 ps | 15.5 ps | tt | met |
-| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 30.2 mV | ff_hot, code 0 | met |
+| Wake-up, EN to data-valid with VL settled | <= 100 ns | 77.6 ns | ss_cold, code 15 | met |
+| Peak device stress, burst | <= 2.1 V | 2.044 V (tt 2.032) | ss_cold, code 0 | met |
+| Settled device stress, burst | <= 1.98 V | 2.029 V (tt 2.013) | ff_hot, code 15 | missed |
+| Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.029 V, 2.025 V | tt, ff_hot | peak met, settled missed |
+| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.079 V (tt 2.046) | ff_hot, code 15 | met |
+| Peak and settled stress, pre-driver high domain | <= 2.1 V, <= 1.98 V | 2.661 V (tt 2.581) | ff_hot, pdshift | missed |
+| Pad within 0 V and VDDH | >= 0 V | -0.054 V (tt -0.015) | ss_cold, code 0 | missed |
+| Junction reverse bias | >= 0 V | -0.046 V (tt -0.011) | ss_cold, code 0 | missed |
+| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.359 V | ss_cold, code 15 | met |
+| GP against GN at their midpoints | <= 20 ps | 14.1 ps | tt | met |
+| Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 27.2 mV | ff_hot, code 0 | met |
 | Mean VL against code with EQP = EQN = 15 | <= 40 mV | 33.0 mV | ff_hot, code 0 | met |
-| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 20.5 mW | tt | met |
+| Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 20.6 mW | tt | met |
 | Power-down current, CLK and data running | <= 10 uA | 6.33 uA | ff_hot | met |
 | VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 52.9 deg | tt, code 15 | met |
 | Bias start-up to 90% | <= 20 ns | 5.13 ns | ss_cold | met |
-| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI (ss_cold 0.245) | tt | missed, gates nothing |
+| Model against transistors, vertical eye opening | <= 10% | 4.1% (tt 0.3%) | ss_cold | met (model) |
+| Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI with 5 bit errors (ss_cold 0 UI with 14, ff_hot 0.345 UI with none) | tt | missed, gates nothing |
+| FFE gain on the model with an asymmetric-edge ring (stretch) | >= 20% | not built | | open, gates nothing |
 | Sequencer bench failures and reset unknowns | 0 | 0 and 0 | RTL | met |
-| Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.34 ns, 0.22 ns, 0 | slow and fast Liberty | met |
-| Model against transistors, FFE gain (stretch) | | not built | | open |
+| Sequencer netlist against the cycle model, failures and unknowns | 0 | 0 and 0 | routed netlist | met |
+| Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.38 ns, 0.22 ns, 0 | slow and fast Liberty | met |
+| Clock gate at turn-off: shut before the next edge, last pulse's width slack | >= 0 | 1.64 ns, 0.55 ns | slow and fast Liberty | met |
 
-The ss_cold eye holds by 2.5 mUI, and the eye measurement's choice of crossing
-level can move with duty-cycle distortion (eye_crossing_level on the pending
-list), so that row has no margin to speak of.
+The eye is measured against the bits that were sent: the crossing is where
+the mean rising and falling traces meet, and a wrong bit closes the eye. Its
+earlier figure at ss_cold, 0.6525 UI and met, came from a crossing search
+that took the level where the crossings gathered most tightly, which was
+flat over some tenths of a volt. The prbs run of commit ade620d at ss_cold,
+read by that search at 0.6525 UI, reads 0.640 UI where the mean traces meet
+(58% of the swing). The rising edges cross mid-swing 15.6 ps
+ahead of the falling ones at ss_cold and 30 to 42 ps at tt and ff_hot
+(doc/design_notes.md, Eye measurement).
+
+The model builds the junction voltage from exponential edges, VL ripple and
+offset, and jitter, and its bench takes every parameter from block runs at
+the corner (python/medring/model.py). Its jitter, 0.5 to 3.0 ps rms, is an
+estimate from .noise of the two gate drivers at their trip points.
 
 Each drawn block also has a configuration of its own, DRC clean in Magic and
 the kit's KLayout deck, matched in LVS, and one row of the block alone from
@@ -74,17 +91,17 @@ its extracted layout:
 | ffetap | Full-scale tap current against 15 least weights | <= 0.5 LSB | 7.0 LSB (tt 5.1) | ff_hot, VL 0.75 V | missed |
 | precharge | Fast precharge current into VL | >= 1.5 mA | 1.66 mA (tt 2.22) | ss_cold, VL 0.7 V | met |
 
-Every figure is from the CI run of commit 0bc935a on a clean clone with an
-empty HOME (2026-12-20), whose `signoff run` on signoff/medring.toml ended in
-SIGNOFF OPEN with 24 of 32 spec items passed, on signoff/ffetap.toml in
-SIGNOFF OPEN, and on signoff/outstage.toml and signoff/precharge.toml in
-SIGNOFF PASS, with every missed row on signoff/pending. The eye diagrams of the burst
-bench at tt, doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, were
-drawn from the burst runs of the same CI run by python/medring/plot.py. In
-doc/corners.md, outside CI, the 30 mismatch samples are of commit d1bf91e
-with the drawn blocks extracted, and the crossed corners of the schematic of
-commit 4ec1d95.
-doc/cpu_time.md gives the simulation time of each bench,
+Every figure is from `make signoff` on commit d232c2d in the working tree
+(2026-12-21), whose `signoff run` on signoff/medring.toml ended in SIGNOFF
+OPEN with 30 of 39 spec items passed and its three planted faults caught, on
+signoff/ffetap.toml in SIGNOFF OPEN, and on signoff/outstage.toml and
+signoff/precharge.toml in SIGNOFF PASS, with every missed row on
+signoff/pending. The eye diagrams of the burst bench at tt,
+doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, were drawn from
+the burst runs of the same run by python/medring/plot.py. In doc/corners.md,
+outside CI, the 30 mismatch samples and the crossed corners are of commit
+d1bf91e with the drawn blocks extracted, before the NC clamp change of this
+run. doc/cpu_time.md gives the simulation time of each bench,
 doc/design_review.rst the review findings and how each is covered, and
 doc/design_notes.md the failures met and the open design problems.
 
@@ -94,10 +111,13 @@ The main job, the burst bench at tt with an eye diagram of each VL code in doc/:
 
     make burst
 
-The tests, as CI runs them (pytest on the measurement code, then `signoff run`
-on every configuration in signoff/):
+The tests, as CI runs them (pytest on the measurement code and the model, then
+`signoff run` on every configuration in signoff/):
 
     make test
+
+Both install the Python packages they import (numpy, pytest and matplotlib)
+with pip when the machine lacks them, so a clean clone needs no set-up step.
 
 `make` alone builds the leaf netlists from the xschem schematics, the layouts
 of the drawn blocks from their Magic scripts (build/layout), their extracted
@@ -120,8 +140,9 @@ One bench at one corner, while designing:
 
 The project needs ngspice (45, with XSPICE and d_cosim), xschem, Magic, Netgen,
 KLayout, Verilator 5,
-Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy
-and pytest (matplotlib for the plots), the sky130A PDK under `$PDK_ROOT`, and
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pip
+(make installs numpy, pytest and matplotlib), the sky130A PDK under
+`$PDK_ROOT` (default /opt/pdk), and
 `signoff`, the project's sign-off command, which runs the
 benches over the corners and holds each figure to the locked limits. Only a run
 whose last line is `SIGNOFF PASS` is signed off. Until then `signoff run` ends
@@ -136,8 +157,9 @@ open, with its reason.
 | layout/ | Magic Tcl, one script per drawn block, and the setup of their extraction for the core |
 | spice/ | predriver, vlreg, medring_core and medring, with the wire-load estimates |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD configuration, its script with the gate-level simulation, and the clock gate's timing at turn-off |
 | benches/ | ngspice decks, one per row group, with the ring model, the PRBS7 source and the static pins; runs/ holds the configurations of the recorded runs |
-| python/medring/ | waveform measurements (eye, bit errors, stress, wake-up), plots and the merging of extracted fingers |
-| tests/ | pytest, with the inputs we write in tests/cases/ |
+| python/medring/ | waveform measurements (eye, bit errors, stress, wake-up), the model and its bench, plots and the merging of extracted fingers |
+| tests/ | pytest, with the inputs we write in tests/cases/, the planted faults in tests/faults/ and the sequencer's bench and cycle model in tests/seq/ |
 | signoff/ | the sign-off configurations (medring and one per drawn block), the locked limits copy and the pending list |
 | doc/ | design review table, design notes, recorded runs and plots |

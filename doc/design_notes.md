@@ -453,7 +453,7 @@ taken.
   code 4, it picked 1.79 V and read 0.6525 UI. The crossing is now where the
   mean rising and mean falling traces meet, each transition classified by the
   bit that was sent, and the width counts only the phase in which every sent
-  one and every sent zero clears the band. The same prbs runs of this tree
+  one and every sent zero clears the band. The prbs runs of commit ade620d
   (schematic, drawn blocks extracted) read 0.690, 0.640 and 0.685 UI at tt,
   ss_cold and ff_hot, with the crossing at 67, 58 and 75% of the swing. Moving
   the window by 0.37 and 0.81 UI left each figure unchanged, and taking it
@@ -514,46 +514,54 @@ run to compare.
   It is an estimate, and says so wherever it is printed.
 - The model's eye is wider than the transistors' (0.79 to 0.85 UI against
   0.64 to 0.69 UI), because its edges do not spread with the pattern.
+- The model's vertical opening agrees with the transistors' within 0.3% (tt),
+  4.1% (ss_cold) and 0.9% (ff_hot) in `make signoff` on commit d232c2d. With
+  the VL capacitor planted at a tenth of its size (the shunt_small_cvl fault,
+  MF=2), the model's VL step per falling edge moved from 49 to 326 mV at
+  ss_cold, the agreement to 10.4%, and the loop's phase margin to -29 deg,
+  which the fault's row catches (check runs of the prbs, model and loop
+  benches on a copy of commit 29fbada with the patch applied). With MF=1 the agreement held at 9.8%, so the fault is aimed at
+  loop_stability rather than at the model row.
 
 ## Open design problems
 
 The rows on the pending list that are still missed, and two that hold with
-little margin, with the circuit behind
-them, as the CI run of commit 0bc935a read them with the output stage, the tap
-and the precharge extracted and the stack widened (the CI run of commit
-b001f29, schematic only, in parentheses), and what the recorded runs outside CI found. Attempt 3 is the second cut of the transmit
-path.
+little margin, with the circuit behind them, as `make signoff` on commit
+d232c2d read them (schematic, with the output stage, the tap and the
+precharge extracted), and what the recorded runs outside CI found. Attempt 3
+is the second cut of the transmit path.
 
-- The pad leaves its rails by up to 52 mV (54 mV) at code 0 (ss_cold) and by 4
-  to 6 mV at code 15, through the kick and gate feed-through while the
-  hand-over is in progress, and the junction is forward-biased by up to 45 mV
-  (46 mV) at code 0. The
-  excursion depends on the hand-over: with GP leading GN by less (a larger
-  first stage in gatedrv_hi) it grew to 50 mV at tt and 98 mV at ss_cold.
-- The settled stress reads up to 2.03 V (2.09 V) on the burst bench (ff_hot,
-  code 0) and 2.02 V (2.09 V) on the single-edge bench (tt, code 0) against
-  1.98 V. It is M2 at the
-  start of a rising edge: YP rises about 2 V above the pad before the pad
+- The pad leaves its rails by up to 54 mV at code 0 (ss_cold) and by 3.6 to
+  4.9 mV at code 15, through the kick and gate feed-through while the hand-over
+  is in progress, and the junction is forward-biased by up to 46 mV at code 0.
+  The single-edge bench reads 31 mV and 31 mV. The excursion depends on the
+  hand-over: with GP leading GN by less (a larger first stage in gatedrv_hi)
+  it grew to 50 mV at tt and 98 mV at ss_cold.
+- The settled stress reads up to 2.029 V on the burst bench (ff_hot, code 15)
+  and 2.025 V on the single-edge bench (ff_hot) against 1.98 V. It is M2 at
+  the start of a rising edge: YP rises about 2 V above the pad before the pad
   moves, because M2 needs about 1.1 V from source to gate at the edge current
-  while PC is lifted back towards 1.2 V through M2's gate capacitance. The
-  peak holds under 2.1 V at the locked corners, at sf and in every mismatch
-  sample at tt, but not at ss with low res and cap (2.14 V; doc/corners.md),
-  and on the narrower stack of commit 4ec1d95 not with the kick moved 40 ps
-  either way (doc/edge_records.md).
-- At ss_cold, code 15, a drain or well junction on YP, XN or the pad was
-  forward-biased by up to 0.51 V on the schematic about 2.8 ns after DRV_EN
-  rises, before the first data edge: M2's drain, with the pad above YP, its
-  n-well, because YP is landed while the slow pad is still high. With the
-  wider stack the row holds at 0.384 V, 16 mV inside its limit.
-- The devices on NC see up to 2.20 V (2.26 V) at ff_hot when the reverse kick
-  meets NC above DVDD, and 2.13 V at sf.
-- The eye at ss_cold was 0.63 UI against 0.65 UI and holds at 0.6525 UI with
-  the wider stack, with no margin: the rising edges spread with
-  the pattern and arrive later than the falling ones. The 4 Gb/s stretch eye
-  is closed. The eye measurement's choice of crossing level can jump with
-  duty-cycle distortion, so a part of a change in eye width may be the
-  measurement.
-- GP against GN holds 20 ps at every corner (15.5 ps at worst) but not under
-  mismatch: 2 of 60 samples at tt exceed it (sigma 3 ps).
+  while PC is lifted back towards 1.2 V through M2's gate capacitance, and the
+  gate and kick feed-through that lands before the pad's onset. The peak holds
+  under 2.1 V at the locked corners (2.044 V at ss_cold, code 0), but was not
+  recorded again at the crossings after the NC clamp change (2.14 V at ss
+  with low res and cap on commit d1bf91e; doc/corners.md).
+- The static power-down shifter overstresses its cascodes and cross-coupled
+  PMOS by up to 2.66 V (ff_hot) while it switches after DRV_EN rises, and MNJ
+  and MNK pass 1.98 V at ff_hot before the pad's onset (pre-driver rows).
+- At ss_cold, code 15, a drain or well junction on YP, XN or the pad is
+  forward-biased by up to 0.359 V, 41 mV inside its limit, before the first
+  data edge: M2's drain, with the pad above YP, its n-well, because YP is
+  landed while the slow pad is still high.
+- The eye at ss_cold reads 0.6375 UI against 0.65 UI with the crossing where
+  the mean traces meet. The rising edges cross mid-swing 15.6 ps ahead of the
+  falling ones and spread with the pattern. The 4 Gb/s stretch eye is closed
+  at tt and ss_cold, with 5 and 14 bit errors.
+- With the tap at full weight at ff_hot, code 15, the falling edges come about
+  70 ps after the rising ones, so the mean traces meet at 90% of the swing.
+  The bits are still received without error.
+- GP against GN holds 20 ps at every corner (14.1 ps at worst) but not under
+  mismatch: 2 of 60 samples at tt exceeded it on commit d1bf91e (sigma 3 ps).
 - The FFE tap de-emphasises the one level at tt and ff_hot only, and the zero
-  level by at most 31 mV anywhere (doc/edge_records.md).
+  level by at most 31 mV anywhere (doc/edge_records.md), and its full scale
+  falls 3.4 to 7.0 least weights short.
