@@ -111,6 +111,9 @@ The main job, the burst bench at tt with an eye diagram of each VL code in doc/:
 
     make burst
 
+It prints every row of the burst bench at tt, including those that the
+pending list holds open, and draws the diagrams whatever the rows read.
+
 The tests, as CI runs them (pytest on the measurement code and the model, then
 `signoff run` on every configuration in signoff/):
 
