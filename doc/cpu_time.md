@@ -33,6 +33,13 @@ of the output stage 5 s. The whole `make signoff` took 24 minutes 48 seconds of
 wall time, and its runs add up to about 180 CPU-minutes, under the 40-minute ceiling with every
 row, code, mismatch sample and corner of the configuration in.
 
+A clean-clone `.ci/run` of commit 7b2b704 with an empty HOME, which also
+installs pytest and matplotlib and runs pytest, took 30 minutes 6 seconds of
+wall time and 210 CPU-minutes (`time`: real 30m5.9s, user 210m27s); its
+spec stage of medring took 1,660 s, and it read every figure of the run
+above again, apart from the fifth digit of model_agreement after a change of
+the model's arithmetic.
+
 Magic's netlists as written, one instance per finger, took a vlmean run from
 34 s to about 90 s and a burst run from 260 s to about 640 s in a check run,
 which would have taken a pass well past 40 minutes, so `make extracted` merges
