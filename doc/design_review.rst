@@ -419,8 +419,9 @@ belongs to the next cut of the transmit path say so.
        output and the clock gate's enable 1 ns after every CLK edge; 240 EN
        drops at eight phases over every state; EN to READY held to 74 to 78 ns,
        the window that the state table gives; a watchdog on every wait; and a
-       count of unknown outputs at every edge after reset in Icarus. The bench
-       now counts 2547, 2445 and 392 failures for the three slips, where it
+       count of unknown outputs at every edge after reset in Icarus. In check
+       runs of seqbench on scratch copies of the RTL with each slip, the bench
+       counts 2547, 2445 and 392 failures, where it
        counted 0, 1 and 0 (LOOP_EN high during BIAS stands for the second,
        since LOOP_EN is low during BIAS by design).
      - Rows seq_bench and seq_reset, and the planted logic fault
@@ -484,7 +485,8 @@ belongs to the next cut of the transmit path say so.
        not built yet.
      - Rows edge_predriver_peak and edge_predriver_settled at every corner,
        codes 0 and 15, FFE off and on; both missed and on the pending list,
-       set by the static power-down shifter (up to 2.66 V at ff_hot).
+       set by the static power-down shifter (up to 2.66 V at ff_hot in `make
+       signoff` on commit d232c2d, schematic with the drawn blocks extracted).
    * - RV-21
      - ff_hot: the first window of the single-edge bench ran up to the first
        data edge and took the falling edge after DRV_EN as settled.

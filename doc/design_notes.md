@@ -26,6 +26,11 @@ says which run showed it.
   time 0 never gives the flops a reset edge, and `$isunknown` of a concatenation
   returned true in Icarus 13. Reset is now driven x and then 0, and one vector is
   tested.
+- **`make burst` stopped before its plots.** `signoff sim` ends with status 1
+  when any row misses, and the burst bench at tt misses rows that stand on the
+  pending list, so make never reached the plot step (fresh clone of commit
+  7a6025d with an empty HOME). The status is now ignored there; a run
+  that fails leaves no complete waveform, and its plot still stops make.
 - **The first short-pulse test missed a gate enable without the synchroniser
   terms.** With zero gate delays a 10 ns pulse always sees three clock edges. The
   test now sweeps pulses of 1 to 10 ns over eight clock phases.
@@ -270,23 +275,28 @@ YP rises, while the pad has not yet moved.
   gated flops back into the and2's enable as a loop and cuts it at the OR gate
   in front of the enable pin. flow/clock_gate.tcl now times that path by hand
   around the cut, with the OR gate's arcs from report_dcalc and the 5% derate.
-  At the fast corner BIAS_EN shuts the gate 0.70 to 0.77 ns after the edge
-  that moves the state to OFF, which cuts the last gated pulse to 0.73 ns
-  against 0.14 ns required. At the slow corner the enable falls after CLK has
-  fallen, so the last pulse is whole, and the gate is shut 1.37 ns before the
-  next rising edge (rows seq_last_pulse and seq_gate_close).
+  At the fast corner BIAS_EN shuts the gate while CLK is still high and cuts
+  the last gated pulse short; at the slow corner the enable falls after CLK
+  has fallen, so the last pulse is whole. In `make signoff` on commit d232c2d
+  the cut pulse has 0.55 ns of pulse-width slack against 0.14 ns required, and
+  the gate is shut 1.64 ns before the next rising edge (rows seq_last_pulse
+  and seq_gate_close; 0.59 and 1.37 ns on commit f370ebd, before the hold
+  flop).
 - **The gated clock glitched on the routed netlist.** An EN pulse caught on one
   edge only drops the first synchroniser stage on the same edge that raises
   the second, and with a placement buffer on the second stage the OR in front
   of the clock gate dipped for up to 0.09 ns at the fast corner while CLK was
   high. The flops took a second edge and BIAS came a cycle early in 31 of 64
-  short pulses on the gate-level simulation, which the RTL simulation hides.
+  short pulses on the gate-level simulation (seqflow on commit f370ebd, 232
+  failed checks), which the RTL simulation hides.
   A latch-based clock gate would cost about 4 uA in power-down at ff_hot
   (0.031 pJ a cycle on its clock pin by the kit's Liberty, at 250 MHz) against
   6.3 uA of a 10 uA budget. A hold flop, set on every edge that sees EN or
   either stage high, now takes the two stages' place in the OR, which is left
   with EN, the hold and BIAS_EN. No two of them move in opposite directions on
-  an edge while the gate must stay open.
+  an edge while the gate must stay open. The gate-level simulation then read
+  0 failures and 0 unknowns (seqflow on commit 29fbada, and in `make signoff`
+  on commit d232c2d).
 - VL leaves its band right after READY at code 0 (tt and ff_hot), so the wake
   row is refused there. In power-down the keepers park the pad at DVDD, and when
   DRV_EN rises together with READY, M4 dumps the pad and mid-node charge (about
@@ -438,6 +448,21 @@ taken.
   peak of 2.044 V (ss_cold, code 0, from 2.028 V), a settled 2.029 V (from
   2.033 V), a pad range of -54 mV (from -52 mV) and a wake of 77.6 ns, and the
   pd bench 6.33 uA at ff_hot.
+- **The single-edge peak at ss_cold, code 0, rose from 2.014 to 2.027 V.** It
+  is M2's drain to source at 8.935 ns, on the falling edge into the lone zero,
+  where the pad falls while MKP is still landing YP. Before that edge J now
+  rests at -18 mV instead of -77 mV, since the narrower MNJ pulls it less far
+  below ground, so its forward kick is smaller and NC's carry peaks at 2.488 V
+  instead of 2.528 V. Less of the carry reaches XN through M3's gate, so XN is
+  27 mV lower at 8.86 ns, the pad falls about 25 mV ahead of before at 8.90 to
+  8.92 ns, and YP less the pad peaks 12 mV higher (check runs of the edge bench
+  at ss_cold on commit d232c2d and on a copy with the pulsegen_lo of commit
+  ade620d). The peak row holds at 2.1 V.
+- The three mismatch samples of vlmean at ff_hot, code 0, read 21.7, 27.2 and
+  21.2 mV after the change against 19.1, 20.4 and 30.2 mV before (same two
+  trees). Their mean moved only from 23.2 to 23.4 mV, so the new worst sample
+  reflects the mismatch drawn again for the added and resized devices rather
+  than the clamp.
 - vbn charges through MB2N's 2 uA, so after the supply comes up it needs
   about 1 us to settle. It is not cut in power-down, and every bench starts
   from an operating point, so no bench sees this. The PC clamp's bias vb was
@@ -469,11 +494,16 @@ taken.
   refused. The bits are now decided at the eye centre midway between the one
   and zero levels, as an AC-coupled receiver slices at the signal's mean, and
   the prbs_ffe bench counts its bit errors without judging the eye.
-- At 4 Gb/s the eye now reads closed where it has bit errors: 0 UI with 4
-  errors at tt and 0 UI with 14 errors at ss_cold, and 0.4325 UI with none at
-  ff_hot (prbs runs of commit 87b5d03).
+- At 4 Gb/s the eye now reads closed where it has bit errors: 0 UI with 5
+  errors at tt and 0 UI with 14 errors at ss_cold, and 0.345 UI with none at
+  ff_hot (`make signoff` on commit d232c2d, schematic with the drawn blocks
+  extracted).
 
 ## Pre-driver stress
+
+Single-edge bench at tt, ss_cold and ff_hot, schematic with the drawn blocks
+extracted, on commit b4cd983 (its runs saved every node of the list), with the
+figures of `make signoff` on commit d232c2d.
 
 - **Every high-domain device is now judged on the single-edge bench, and the
   static power-down shifter overstresses.** pdshift's cascodes and
@@ -493,7 +523,10 @@ exponential rising and falling edges, VL ripple and offset, and jitter, and
 its bench sets every parameter from block runs at the corner: an edge run of
 the core at code 4 (isolated edges for VL's response, then 16 bits of data for
 the edges), a .noise run of the two gate drivers, and one transistor PRBS7
-run to compare.
+run to compare. The figures below are from check runs of the model bench at
+the three corners on commits 3d30af2 and f73b469 and from `make signoff` on
+commit d232c2d, every transistor figure from the schematic with the drawn
+blocks extracted; a figure of the model says so.
 
 - **Edges fitted on isolated edges were too late on the rise.** After 20 ns
   at one level the rising edge came 45 ps after the falling one at ss_cold,
@@ -504,7 +537,8 @@ run to compare.
   about 20 ns, so the sum over a PRBS7 stream drifted. The transistor runs
   keep VL's mean within 2 mV of its static level, so the model takes its
   ripple about its mean. The model's VL still spans more than the
-  transistors' zero level (45 to 285 mV against 156 to 269 mV at tt), because
+  transistors' zero level (45 to 285 mV in the model against 156 to 269 mV on
+  the transistors at tt), because
   the isolated edge's large-signal response is not the loop's response in a
   data stream.
 - **Jitter from the DC trip point was far too large.** Integrated from 10 MHz,
