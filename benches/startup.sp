@@ -1,4 +1,4 @@
-* medring startup: bias start-up of vlreg and precharge from power-down
+* medring startup: bias start-up of vlreg, precharge and the FFE tap's mirrors from power-down
 .include $ROOT/spice/vlreg.sp
 
 .param code=15
@@ -45,6 +45,16 @@ rloop loop_s loop_en 100
 
 xreg vlcode0 vlcode1 vlcode2 vlcode3 vref bias_en loop_en vl vbn vrefm dvdd 0 vlreg
 xpre pre_en loop_en drv_en din vbn vrefm vl dvdd 0 precharge
+
+* FFE TAP ON VBN
+* In medring_core VBN also feeds the tap's mirrors. With DRV_EN low the tap
+* drives are off (TP and TNB at DVDD, TN at 0) and the stack holds YP at VDDH
+* and XN at DVDD. The weights sit at 0: with every weight leg's sink off, its
+* gate loads VBN more than at EQP = EQN = 15 (start-up 7.74 against 7.55 ns in
+* this deck at ss_cold, ffetap extracted).
+vvddh vddh 0 {vddh}
+req off_s eq 100
+xtap dvdd 0 dvdd eq eq eq eq eq eq eq eq vbn vddh dvdd vddh dvdd vl 0 ffetap
 
 * RESISTOR REFERENCE
 * A copy of the bias resistor gives its value at this corner, so that the

@@ -522,3 +522,9 @@ belongs to the next cut of the transmit path say so.
      - Each corrected.
      - README.md, doc/corners.md, doc/burst_records.md, doc/design_notes.md
        and this table.
+   * - RV-26
+     - Carry and junction rows, the tap twin and the eye were claimed beyond
+       their conditions, and VBN's tap load and CLK's frequency were left out.
+     - minor
+     - Conditions stated, tap added to the start-up bench.
+     - Row bias_startup, pending list.

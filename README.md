@@ -24,6 +24,11 @@ node as the main gate, and ended from the mid-node; the keepers land the
 mid-nodes at DVDD, and power-down holds the stack in its one state. The scheme
 and its known limits are in doc/transmit_scheme.md.
 
+CLK runs at 250 MHz, the period for which the sequencer's flow is timed. The
+sequencer counts CLK cycles (two in its synchroniser, then five in BIAS, six
+in CHARGE and six in SETTLE), so the wake-up figure below holds at 250 MHz and
+grows in proportion to the clock period.
+
 ## Results
 
 Every figure below comes from ngspice through `signoff run`, in the run named
@@ -38,7 +43,7 @@ model with one transistor run of the same core.
 | Row | Limit | Worst over tt, ss_cold, ff_hot | At | Status |
 |---|---|---|---|---|
 | Swing at the junction, PRBS7, 2.5 Gb/s, code 4 | >= 3.0 Vpp | 3.18 Vpp (tt 3.38) | ss_cold | met |
-| Eye width at 20% of swing, 2.5 Gb/s | >= 0.65 UI | 0.6375 UI (tt 0.695, ff_hot 0.69) | ss_cold | missed |
+| Eye width at 20% of swing, 2.5 Gb/s, code 4, DIN from a 30 ps ramp through 100 ohm | >= 0.65 UI | 0.6375 UI (tt 0.695, ff_hot 0.69) | ss_cold | missed |
 | Bit errors, PRBS7 at 2.5 Gb/s, FFE off | 0 | 0 | every corner | met |
 | Bit errors after wake-up, PRBS7 burst, codes 0 and 15 | 0 | 0 | every corner | met (function_tt and function) |
 | Bit errors, PRBS7 with EQP = EQN = 15, codes 0 and 15 | 0 | 0 | every corner | met |
@@ -46,18 +51,18 @@ model with one transistor run of the same core.
 | Peak device stress, burst | <= 2.1 V | 2.044 V (tt 2.032) | ss_cold, code 0 | met |
 | Settled device stress, burst | <= 1.98 V | 2.029 V (tt 2.013) | ff_hot, code 15 | missed |
 | Peak and settled stress, single edges, FFE off and on | <= 2.1 V, <= 1.98 V | 2.029 V, 2.025 V | tt, ff_hot | peak met, settled missed |
-| Stress on the carry's hold, replica and clamp devices | <= 2.1 V | 2.079 V (tt 2.046) | ff_hot, code 15 | met |
+| Stress on the carry's hold, replica and clamp devices, single edges from the operating point | <= 2.1 V | 2.079 V (tt 2.046) | ff_hot, code 15 | met on single edges, missed after power-up |
 | Peak and settled stress, pre-driver high domain | <= 2.1 V, <= 1.98 V | 2.661 V (tt 2.581) | ff_hot, pdshift | missed |
 | Pad within 0 V and VDDH | >= 0 V | -0.054 V (tt -0.015) | ss_cold, code 0 | missed |
 | Junction reverse bias | >= 0 V | -0.046 V (tt -0.011) | ss_cold, code 0 | missed |
-| Forward bias of a junction on YP, XN or the pad | <= 0.4 V | 0.359 V | ss_cold, code 15 | met |
+| Forward bias of a junction on YP, XN or the pad, single edges | <= 0.4 V | 0.359 V | ss_cold, code 15 | met on single edges, missed in bursts at code 15 with EQP = EQN = 15 |
 | GP against GN at their midpoints | <= 20 ps | 14.1 ps | tt | met |
 | Mean VL against code, 16 codes, 3 mismatch samples | <= 40 mV | 27.2 mV | ff_hot, code 0 | met |
 | Mean VL against code with EQP = EQN = 15 | <= 40 mV | 33.0 mV | ff_hot, code 0 | met |
 | Power, 2.5 Gb/s PRBS7, FFE off | <= 30 mW | 20.6 mW | tt | met |
 | Power-down current, CLK and data running | <= 10 uA | 6.33 uA | ff_hot | met |
 | VL loop phase margin, codes 1, 4, 15 | >= 45 deg | 52.9 deg | tt, code 15 | met |
-| Bias start-up to 90% | <= 20 ns | 5.13 ns | ss_cold | met |
+| Bias start-up to 90%, regulator, precharge and FFE tap on VBN | <= 20 ns | 7.74 ns (tt 5.79, ff_hot 4.88) | ss_cold | met |
 | Model against transistors, vertical eye opening | <= 10% | 4.1% (tt 0.3%) | ss_cold | met (model) |
 | Eye width at 4 Gb/s (stretch) | >= 0.5 UI | 0 UI with 5 bit errors (ss_cold 0 UI with 14, ff_hot 0.345 UI with none) | tt | missed, gates nothing |
 | FFE gain on the model with an asymmetric-edge ring (stretch) | >= 20% | not built | | open, gates nothing |
@@ -66,15 +71,42 @@ model with one transistor run of the same core.
 | Sequencer flow: setup, hold slack, route violations | >= 0, >= 0, 0 | 0.38 ns, 0.22 ns, 0 | slow and fast Liberty | met |
 | Clock gate at turn-off: shut before the next edge, last pulse's width slack | >= 0 | 1.64 ns, 0.55 ns | slow and fast Liberty | met |
 
-The eye is measured against the bits that were sent: the crossing is where
-the mean rising and falling traces meet, and a wrong bit closes the eye. Its
-earlier figure at ss_cold, 0.6525 UI and met, came from a crossing search
-that took the level where the crossings gathered most tightly, which was
-flat over some tenths of a volt. The prbs run of commit ade620d at ss_cold,
-read by that search at 0.6525 UI, reads 0.640 UI where the mean traces meet
-(58% of the swing). The rising edges cross mid-swing 15.6 ps
-ahead of the falling ones at ss_cold and 30 to 42 ps at tt and ff_hot
-(doc/design_notes.md, Eye measurement).
+The eye figures come from the prbs bench at VL code 4, with DIN and DPOST
+driven by 30 ps ramps through 100 ohm. The eye is measured against the bits
+that were sent: the crossing is where the mean rising and falling traces meet,
+and a wrong bit closes the eye. Its earlier figure at ss_cold, 0.6525 UI and
+met, came from a crossing search that took the level where the crossings
+gathered most tightly, which was flat over some tenths of a volt. The prbs run
+of commit ade620d at ss_cold, read by that search at 0.6525 UI, reads 0.640 UI
+where the mean traces meet (58% of the swing). Under the prbs bench's
+conditions the rising edges cross mid-swing 15.6 ps ahead of the falling ones
+at ss_cold and 30 to 42 ps at tt and ff_hot (doc/design_notes.md, Eye
+measurement). Under two other conditions the eye fails, and no bench in CI
+runs either:
+
+- At code 15 the eye is closed at every corner. The fall is slow with M4's
+  gate drive of DVDD less VL, so the mean traces meet high in the swing.
+- With a standard-cell driver on DIN, such as the kit's buf_4, the eye at
+  ss_cold, code 4, is far narrower than from a 30 ps ramp. The input path
+  turns DIN's slower edges into skew between the pad's rising and falling
+  edges, which lifts the crossing. The driver of DPOST does not move it.
+
+The stress on the carry's hold, replica and clamp devices is read on single
+edges that start from an operating point. In the first burst after a fast
+supply ramp (every supply from 0 V in 10 ns, code 15, FFE off, PRBS7 from
+READY) the NC hold device MHN exceeds 2.1 V at ff_hot and at ff, 0 C
+(failing). The NC clamp's bias vbn sits on 0.8 pF of MIM and charges only
+through MB2N, so for several hundred nanoseconds after the ramp it stays below
+its operating point, and until then the reverse kick pulls NC below DVDD on
+each rising pad edge. No bench in CI ramps the supplies.
+
+The forward bias of the stack's junctions is also read on single edges. In
+PRBS7 bursts after the wake-up at ss_cold, code 15, with EQP = EQN = 15, M2's
+drain (the pad) is forward-biased into its n-well YP up to the 0.4 V limit and
+beyond it with mismatch, and a VL code step from 0 to 15 during such a burst
+takes it beyond 0.4 V (failing). M4 has under 1 V of gate drive at code 15,
+the keeper MKP lands YP while the pad is still high, and the tap current and a
+VL above its code slow the fall further.
 
 The model builds the junction voltage from exponential edges, VL ripple and
 offset, and jitter, and its bench takes every parameter from block runs at
@@ -92,8 +124,11 @@ its extracted layout:
 | precharge | Fast precharge current into VL | >= 1.5 mA | 1.66 mA (tt 2.22) | ss_cold, VL 0.7 V | met |
 
 Every figure is from `make signoff` on commit d232c2d in the working tree
-(2026-12-21), whose `signoff run` on signoff/medring.toml ended in SIGNOFF
-OPEN with 30 of 39 spec items passed and its three planted faults caught, on
+(2026-12-21), apart from the bias start-up row, which comes from `signoff sim`
+of the startup bench at tt, ss_cold and ff_hot on commit 8450a47 with the FFE
+tap added to the bench (schematic, precharge and tap extracted). In that
+`make signoff`, `signoff run` on signoff/medring.toml ended in SIGNOFF OPEN
+with 30 of 39 spec items passed and its three planted faults caught, on
 signoff/ffetap.toml in SIGNOFF OPEN, and on signoff/outstage.toml and
 signoff/precharge.toml in SIGNOFF PASS, with every missed row on
 signoff/pending. The eye diagrams of the burst bench at tt,

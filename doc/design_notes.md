@@ -463,9 +463,15 @@ taken.
   trees). Their mean moved only from 23.2 to 23.4 mV, so the new worst sample
   reflects the mismatch drawn again for the added and resized devices rather
   than the clamp.
-- vbn charges through MB2N's 2 uA, so after the supply comes up it needs
-  about 1 us to settle. It is not cut in power-down, and every bench starts
-  from an operating point, so no bench sees this. The PC clamp's bias vb was
+- **vbn is not settled in the first burst after power-up.** It charges its
+  0.8 pF through MB2N's 2 uA, so it stays below its operating point for
+  several hundred nanoseconds after the supply ramp. It is not cut in
+  power-down, and every bench starts from an operating point, so no bench in
+  CI sees this. Check runs with every supply ramped from 0 V in 10 ns and a
+  PRBS7 burst from READY at code 15 (deck not kept) showed the reverse kick
+  pulling NC below DVDD on each rising pad edge until vbn settles, and MHN
+  beyond 2.1 V at ff_hot and at ff, 0 C. Not mended: vbn needs a charge path
+  that completes within the wake-up. The PC clamp's bias vb was
   left without a capacitor: it is cut in power-down and recharged through MB1
   at microamperes, and a 10 x 10 um MIM left it at 0.25 V at the first edge at
   ss_cold.
@@ -584,12 +590,22 @@ is the second cut of the transmit path.
   PMOS by up to 2.66 V (ff_hot) while it switches after DRV_EN rises, and MNJ
   and MNK pass 1.98 V at ff_hot before the pad's onset (pre-driver rows).
 - At ss_cold, code 15, a drain or well junction on YP, XN or the pad is
-  forward-biased by up to 0.359 V, 41 mV inside its limit, before the first
-  data edge: M2's drain, with the pad above YP, its n-well, because YP is
-  landed while the slow pad is still high.
+  forward-biased by up to 0.359 V on the single-edge bench, 41 mV inside its
+  limit, before the first data edge: M2's drain, with the pad above YP, its
+  n-well, because YP is landed while the slow pad is still high. In PRBS7
+  bursts with EQP = EQN = 15 the tap current slows the fall further, and the
+  forward bias reaches 0.4 V and exceeds it with mismatch and after a VL code
+  step from 0 to 15 during the burst (failing, no bench in CI).
+- In the first burst after a fast supply ramp MHN exceeds 2.1 V at ff_hot and
+  at ff, 0 C, while vbn charges (Carry clamp on NC). No bench ramps the
+  supplies.
 - The eye at ss_cold reads 0.6375 UI against 0.65 UI with the crossing where
-  the mean traces meet. The rising edges cross mid-swing 15.6 ps ahead of the
-  falling ones and spread with the pattern. The 4 Gb/s stretch eye is closed
+  the mean traces meet, at code 4 with DIN from a 30 ps ramp through 100 ohm.
+  The rising edges cross mid-swing 15.6 ps ahead of the falling ones and
+  spread with the pattern. At code 15 the slow fall closes the eye at every
+  corner, and a standard-cell driver on DIN (the kit's buf_4) turns its slower
+  edges into skew at the pad that narrows the eye at ss_cold far below the
+  limit (both failing, no bench in CI). The 4 Gb/s stretch eye is closed
   at tt and ss_cold, with 5 and 14 bit errors.
 - With the tap at full weight at ff_hot, code 15, the falling edges come about
   70 ps after the rising ones, so the mean traces meet at 90% of the swing.

@@ -120,12 +120,13 @@ stage returns to the one state.
 Each leg is a current source mirrored from the bias, switched by the tap
 decode: P legs from YP to DVDD on a repeated one, N legs from DVDD into XN on a
 repeated zero, binary weights 1, 2, 4 and 8. Each N leg has a twin from the same
-reference that sinks the same current from VL to VSS, so VL sees no net tap
-charge at any code. The largest N weight stays below the current that M4 can
-sink at code 15 (gate drive DVDD - VL = 1.05 V at tt), so the zero level stays
-within reach. The P-side current returns into DVDD. At EQP = EQN = 15 the
-macro returns 4.9 to 6.1 mA into DVDD on average over a run of ones (6.1 to
-7.7 mA while the tap is on) at tt, ss_cold and ff_hot, so the DVDD supply must
+reference that sinks the same current from VL to VSS. The twin needs headroom
+on VL, so at low codes it sinks only part of the N legs' current, and none at
+code 0, and the VL loop absorbs the rest. The largest N weight stays below the
+current that M4 can sink at code 15 (gate drive DVDD - VL = 1.05 V at tt), so
+the zero level stays within reach. The P-side current returns into DVDD. At
+EQP = EQN = 15 the macro returns 4.9 to 6.1 mA into DVDD on average over a run
+of ones (6.1 to 7.7 mA while the tap is on) at tt, ss_cold and ff_hot, so the DVDD supply must
 sink that current for as long as a run of ones lasts; with the FFE off DVDD
 sources 1.6 to 3.1 mA (`make dvdd_current`, doc/edge_records.md, schematic of
 commit 4ec1d95).
@@ -144,10 +145,20 @@ precharge extracted (see the README for the run).
   own p-well on VL so that at least its threshold carries no body effect; the
   20 to 80% fall still takes about 165 ps there, and the keeper MKP lands YP
   while the pad is still high, so M2's drain is forward-biased into its n-well
-  at the hand-over about 2.8 ns after DRV_EN rises; with the wider stack the
-  single-edge bench reads 0.384 V there, just inside the 0.4 V row.
-- The hold, replica and clamp devices on PC and NC see up to 2.20 V at ff_hot
-  and 2.13 V at sf (doc/corners.md).
+  at the hand-over about 2.8 ns after DRV_EN rises. The single-edge bench reads
+  0.359 V there, inside the 0.4 V row. In PRBS7 bursts after the wake-up at
+  ss_cold, code 15, with EQP = EQN = 15, the tap current slows the fall
+  further, and the forward bias reaches 0.4 V and exceeds it with mismatch. A
+  VL code step from 0 to 15 during such a burst takes it beyond 0.4 V while VL
+  is still above its new code (failing).
+- On single edges from the operating point the hold, replica and clamp devices
+  on PC and NC see at most 2.079 V at the locked corners (ff_hot, code 15),
+  inside the 2.1 V row, and 2.127 V at sf, beyond it, in the crossed corners
+  of commit d1bf91e, before the NC clamp change (doc/corners.md). In the first burst after a fast supply ramp
+  the NC hold device MHN exceeds 2.1 V at ff_hot and at ff, 0 C (failing). The
+  NC clamp's bias vbn, on 0.8 pF of MIM, charges only through MB2N and stays
+  below its operating point for several hundred nanoseconds after the ramp,
+  so until then the reverse kick pulls NC below DVDD on each rising pad edge.
 - The carry depth is set by a capacitor ratio, but its timing against the
   main gate is not free: a kick 28 to 41 ps late (a kit capacitor on K and J)
   raises the peak stress of M2 at code 0 to 2.43 to 2.48 V, and a kick 17 ps
