@@ -123,17 +123,16 @@ its extracted layout:
 | ffetap | Full-scale tap current against 15 least weights | <= 0.5 LSB | 7.0 LSB (tt 5.1) | ff_hot, VL 0.75 V | missed |
 | precharge | Fast precharge current into VL | >= 1.5 mA | 1.66 mA (tt 2.22) | ss_cold, VL 0.7 V | met |
 
-Every figure is from `make signoff` on commit d232c2d in the working tree
-(2026-12-21), apart from the bias start-up row, which comes from `signoff sim`
-of the startup bench at tt, ss_cold and ff_hot on commit 8450a47 with the FFE
-tap added to the bench (schematic, precharge and tap extracted). In that
-`make signoff`, `signoff run` on signoff/medring.toml ended in SIGNOFF OPEN
+Every figure is from the clean-clone `.ci/run` of commit e464ede
+(2026-12-21), whose startup bench first loads VBN with the FFE tap. It read
+every other figure of the tables as `make signoff` on commit d232c2d had. In
+that CI run, `signoff run` on signoff/medring.toml ended in SIGNOFF OPEN
 with 30 of 39 spec items passed and its three planted faults caught, on
 signoff/ffetap.toml in SIGNOFF OPEN, and on signoff/outstage.toml and
 signoff/precharge.toml in SIGNOFF PASS, with every missed row on
 signoff/pending. The eye diagrams of the burst bench at tt,
 doc/eye_burst_tt_code0.png and doc/eye_burst_tt_code15.png, were drawn from
-the burst runs of the same run by python/medring/plot.py. In doc/corners.md,
+the burst runs of the d232c2d run by python/medring/plot.py. In doc/corners.md,
 outside CI, the 30 mismatch samples and the crossed corners are of commit
 d1bf91e with the drawn blocks extracted, before the NC clamp change of this
 run. doc/cpu_time.md gives the simulation time of each bench,

@@ -19,7 +19,7 @@ somewhat above those of an unloaded core.
 | pd | 1 | 241 | 241 |
 | seqflow (stock flow, timing and gate-level simulation) | 1 | 168 | 168 |
 | edge | 12 | 11 to 17 | 152 |
-| startup | 3 | 17 to 20 | 55 |
+| startup, with the FFE tap on VBN (CI run of commit e464ede) | 3 | 23 to 36 | 87 |
 | loop (AC) | 9 | 3 to 5 | 31 |
 | seqbench | 1 | 25 | 25 |
 
@@ -33,12 +33,12 @@ of the output stage 5 s. The whole `make signoff` took 24 minutes 48 seconds of
 wall time, and its runs add up to about 180 CPU-minutes, under the 40-minute ceiling with every
 row, code, mismatch sample and corner of the configuration in.
 
-A clean-clone `.ci/run` of commit 7b2b704 with an empty HOME, which also
-installs pytest and matplotlib and runs pytest, took 30 minutes 6 seconds of
-wall time and 210 CPU-minutes (`time`: real 30m5.9s, user 210m27s); its
-spec stage of medring took 1,660 s, and it read every figure of the run
-above again, apart from the fifth digit of model_agreement after a change of
-the model's arithmetic.
+A clean-clone `.ci/run` of commit e464ede with an empty HOME, which also
+runs pytest, took 30 minutes 11 seconds of wall time and 211 CPU-minutes
+(`time`: real 30m10.9s, user 210m51s). Its spec stage of medring took
+1,670 s, and it read every figure of the README's tables as the run above
+had, apart from the bias start-up, whose bench now also loads VBN with the FFE
+tap.
 
 Magic's netlists as written, one instance per finger, took a vlmean run from
 34 s to about 90 s and a burst run from 260 s to about 640 s in a check run,
