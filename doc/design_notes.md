@@ -209,6 +209,14 @@ build (not kept); the gating figures are those of the CI run named in the README
   continuously while BIAS_EN is high and the enable sits in the mirror drain.
 - **At code 0 (ff_hot) the op-amp rests on its clamp and the shunt gate creeps
   over hundreds of nanoseconds.** vlmean reads about 1 mV below the final value.
+- **The bias start-up bench left out the FFE tap's mirrors on VBN.** Their eight
+  weight sinks add 30 um2 of NMOS gate (L = 1 um) to the 17.5 um2 that the
+  bias, op-amp and precharge hang on VBN. With them, VBN takes about 4 ns
+  instead of 2 ns to rise from 0 to 0.8 V after the start-up kick at ss_cold,
+  and the bias current crosses 90% for the last time 7.74 ns after BIAS_EN
+  instead of 5.13 ns (startup bench at ss_cold with and without the tap, on
+  commit e464ede, schematic with the tap and precharge extracted). The bench
+  now carries the tap as medring_core connects it.
 
 ## Hand-over and power-down leakage at the crossed corners
 
